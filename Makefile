@@ -1,0 +1,37 @@
+# hogpulse: set-up, the main job and the tests
+PYTHON ?= python3
+VENV := build/venv
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
+export PDK_ROOT ?= /opt/pdk
+export PDK ?= ihp-sg13g2
+
+.PHONY: setup pulses test pytest signoff stimuli clean
+
+setup: $(VENV)/.done
+
+$(VENV)/.done: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --upgrade pip
+	$(VENV)/bin/pip install --quiet -e ".[test,plot]"
+	touch $@
+
+# one data-1 and one data-0 pulse at each amplitude code, tt, plotted to doc/pulses_tt.png
+pulses: setup
+	signoff sim signoff/hogpulse.toml mismatch --corner tt
+	python3 benches/plot_pulses.py build/signoff/hogpulse.sim.mismatch/spec/mismatch/tt doc/pulses_tt.png
+
+test: pytest signoff
+
+pytest: setup
+	python3 -m pytest -q
+
+signoff: setup
+	@echo "== signoff/pending"; cat signoff/pending
+	signoff run signoff/hogpulse.toml | tee build/signoff.log
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "sign-off verdict is neither PASS nor OPEN" >&2; exit 1; }
+
+stimuli:
+	python3 benches/make_stimuli.py
+
+clean:
+	rm -rf build

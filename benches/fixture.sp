@@ -1,0 +1,32 @@
+* hogpulse testbench fixture: supply, pins through 50 ohm, rfout load
+* Decks set amp1 amp0 cap3 cap2 cap1 cap0 (0 or 1), width (V) and drive node data_src.
+
+vdd vdd 0 {vdd}
+
+* clock, 100 MHz, 50 ps edges, first rising edge at 2 ns (50% point)
+vclk clk_src 0 pulse(0 {vdd} 1.975n 50p 50p 4.95n 10n)
+rclk clk_src clk 50
+
+* data through 50 ohm
+rdata data_src data 50
+
+* reference current into the pin
+iiref 0 iref_src dc 10u
+riref iref_src iref 50
+
+* static pins
+vamp1 amp1 0 {amp1*vdd}
+vamp0 amp0 0 {amp0*vdd}
+vcap3 cap3 0 {cap3*vdd}
+vcap2 cap2 0 {cap2*vdd}
+vcap1 cap1 0 {cap1*vdd}
+vcap0 cap0 0 {cap0*vdd}
+vwidth width 0 {width}
+
+xdut clk data iref amp1 amp0 cap3 cap2 cap1 cap0 width rfout vdd 0 hogpulse
+
+* pad: ESD pair, 80 fF, 50 ohm antenna
+xesd_vdd vdd rfout 0 diodevdd_2kv
+xesd_vss vdd rfout 0 diodevss_2kv
+cpad rfout 0 80f
+rload rfout 0 50

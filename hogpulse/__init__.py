@@ -1,0 +1,34 @@
+"""Measurements on ngspice results of the hogpulse transmitter."""
+
+from .measure import (
+    asymmetry_pct,
+    band_edges,
+    bits_right,
+    decide_bits,
+    energy_per_pulse,
+    peak_to_peak,
+    print_figures,
+    template,
+    template_sign,
+    uniform,
+    worst_signed,
+)
+from .rawfile import RawData, RawFileError, read_raw, read_raw_all
+
+__all__ = [
+    "RawData",
+    "RawFileError",
+    "asymmetry_pct",
+    "band_edges",
+    "bits_right",
+    "decide_bits",
+    "energy_per_pulse",
+    "peak_to_peak",
+    "print_figures",
+    "read_raw",
+    "read_raw_all",
+    "template",
+    "template_sign",
+    "uniform",
+    "worst_signed",
+]

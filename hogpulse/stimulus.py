@@ -1,0 +1,66 @@
+"""Clock and data patterns shared by the benches and their post-processing."""
+
+SLOT = 10e-9
+FIRST_EDGE = 2e-9
+EDGE = 50e-12
+VALID = 1e-9
+IREF = 10e-6
+
+
+def prbs7(count, seed=0x5A):
+    """Bits of the x^7 + x^6 + 1 sequence, first bit first."""
+    state = seed & 0x7F
+    if state == 0:
+        raise ValueError("prbs7 seed must be non-zero")
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 6) ^ (state >> 5)) & 1
+        state = ((state << 1) | bit) & 0x7F
+        bits.append(bit)
+    return bits
+
+
+def patterns():
+    return {
+        "prbs": prbs7(32),
+        "burst": [1, 1, 0, 1, 0, 0],
+        "pair": [1, 0],
+        "single": [1],
+    }
+
+
+def edges(count, first=FIRST_EDGE, slot=SLOT):
+    return [first + k * slot for k in range(count)]
+
+
+def data_pwl(bits, vdd_name="vdd", first=FIRST_EDGE, slot=SLOT, valid=VALID, edge=EDGE):
+    """PWL points for data that holds each bit only from `valid` before to `valid` after its clock edge.
+
+    Outside those windows the line carries the opposite of the nearest bit, so a flip-flop that
+    samples early or late sends the wrong polarity instead of passing by luck.
+    """
+    def level(bit):
+        return "{%s}" % vdd_name if bit else "0"
+
+    points = [(0.0, level(1 - bits[0]))]
+    for k, bit in enumerate(bits):
+        centre = first + k * slot
+        opening = centre - valid
+        closing = centre + valid
+        points.append((opening - edge, level(1 - bit)))
+        points.append((opening, level(bit)))
+        points.append((closing, level(bit)))
+        points.append((closing + edge, level(1 - bit)))
+        middle = centre + slot / 2
+        if k + 1 < len(bits):
+            points.append((middle, level(1 - bit)))
+            points.append((middle + edge, level(1 - bits[k + 1])))
+    return points
+
+
+def pwl_text(name, node, points):
+    lines = [f"{name} {node} 0 pwl("]
+    for time, value in points:
+        lines.append(f"+ {time * 1e9:.4f}n {value}")
+    lines.append("+ )")
+    return "\n".join(lines)

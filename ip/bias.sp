@@ -1,0 +1,37 @@
+* hogpulse bias: reference mirrors, buffer replica and vmid
+.subckt bias iref vsn vsp vbn vbp vgbuf vmid vdd vss
+
+* reference input
+xin iref iref vss vss sg13_lv_nmos w=2u l=1u $ starve reference: 10 uA in, long L for matching
+xinr iref vsn vss rppd w=1u l=2u $ about 600 ohm: with the 2 pF on vsn keeps pin noise off the gates
+
+* starve bias for the PMOS side
+xsn vsp vsn vss vss sg13_lv_nmos w=2u l=1u $ 1:1 copy of iref
+xsp vsp vsp vdd vdd sg13_lv_pmos w=4u l=1u $ starve reference for the timing blocks
+
+* combiner NMOS reference
+xbnm vbn vsp vdd vdd sg13_lv_pmos w=26u l=1u $ 65 uA: about 1 mA a unit
+xbnd vbn vbn vss vss sg13_lv_nmos w=1.6u l=0.5u $ one fifteenth of a unit source at its current density
+
+* combiner PMOS reference
+xbpm vbp vsn vss vss sg13_lv_nmos w=13u l=1u $ 65 uA: about 1 mA a unit
+xbpd vbp vbp vdd vdd sg13_lv_pmos w=4.5u l=0.5u $ one fifteenth of a unit source
+
+* buffer gate replica, one 96th of the buffer
+xgbm vgbuf vsp vdd vdd sg13_lv_pmos w=10u l=1u $ 25 uA against 2.4 mA in the buffer
+xgbd vgbuf vgbuf rsrc vss sg13_lv_nmos w=0.5u l=0.13u $ 48u/96
+xgbr rsrc rsw vss rppd w=0.5u l=2.9u $ 96 times the buffer's degeneration
+xgbs rsw vdd vss vss sg13_lv_nmos w=0.5u l=0.13u $ replica of the open window switch
+
+* mid-supply for the coil's cold end
+xmidt vdd vmid vss rppd w=0.5u l=115u $ 60 kohm: 10 uA through the divider
+xmidb vmid vss vss rppd w=0.5u l=115u $ 60 kohm
+xmidc vmid vss cap_cmim w=163u l=163u $ 40 pF takes each pulse's 0.33 pC with 8 mV of step
+
+* decoupling
+xdsn vsn vss cap_cmim w=36u l=36u $ 2 pF
+xdsp vsp vdd cap_cmim w=36u l=36u $ 2 pF
+xdbn vbn vss cap_cmim w=36u l=36u $ 2 pF
+xdbp vbp vdd cap_cmim w=36u l=36u $ 2 pF
+xdgb vgbuf vss cap_cmim w=26u l=26u $ 1 pF
+.ends bias
