@@ -4,7 +4,9 @@
 vdd vdd 0 {vdd}
 
 * clock, 100 MHz, 50 ps edges, first rising edge at 2 ns (50% point)
-vclk clk_src 0 pulse(0 {vdd} 1.975n 50p 50p 4.95n 10n)
+* clk_high is the high time between 50% points; the duty bench moves it with alterparam.
+.param clk_high=5n
+vclk clk_src 0 pulse(0 {vdd} 1.975n 50p 50p {clk_high-50p} 10n)
 rclk clk_src clk 50
 
 * data through 50 ohm

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Score a stream bench: bits right against a separate data-1/data-0 pair, and energy for prbs."""
+"""Score a stream bench: bits right against a separate data-1/data-0 pair, energy for prbs, pulse spread for duty."""
 import os
 import pathlib
 import sys
@@ -10,6 +10,31 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from hogpulse import measure, read_raw, stimulus  # noqa: E402
 
 TEMPLATE_LENGTH = 9e-9
+
+# bench name: pattern and the stream runs it writes, by figure suffix
+STREAMS = {
+    "prbs": ("prbs", {"": "prbs_stream.raw"}),
+    "burst": ("burst", {"": "burst_stream.raw"}),
+    "duty": ("burst", {"_high_2ns": "duty_short.raw", "_high_8ns": "duty_long.raw"}),
+}
+
+# clk high time that each duty run must show, so a run left at the default duty cannot pass
+CLOCK_HIGH = {"_high_2ns": 2e-9, "_high_8ns": 8e-9}
+CLOCK_TOLERANCE = 0.1e-9
+
+
+def clock_high_time(raw):
+    """High time of the first whole clk pulse at the pin, between 50% crossings."""
+    t = raw.get("time")
+    v = raw.get("v(clk)")
+    high = v > float(np.max(v)) / 2
+    rising = np.nonzero(~high[:-1] & high[1:])[0]
+    if rising.size == 0:
+        raise RuntimeError("clk never rises")
+    falling = np.nonzero(high[rising[0]:-1] & ~high[rising[0] + 1:])[0]
+    if falling.size == 0:
+        raise RuntimeError("clk never falls after its first rising edge")
+    return t[rising[0] + falling[0] + 1] - t[rising[0] + 1]
 
 
 def kick_time(raw, edge):
@@ -31,10 +56,10 @@ def kick_time(raw, edge):
 
 def main():
     name = sys.argv[1]
+    pattern, runs = STREAMS[name]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    stream = read_raw(folder / f"{name}_stream.raw")
     pair = read_raw(folder / f"{name}_pair.raw")
-    bits = stimulus.patterns()[name]
+    bits = stimulus.patterns()[pattern]
     edges = stimulus.edges(len(bits))
     pair_edges = stimulus.edges(2)
 
@@ -42,17 +67,34 @@ def main():
     v_pair = pair.get("v(rfout)")
     tau, d = measure.template(t_pair, v_pair, t_pair, v_pair, pair_edges[0], pair_edges[1], TEMPLATE_LENGTH)
     kick_tau = kick_time(pair, pair_edges[0])
-    count, detail = measure.bits_right(
-        stream.get("time"), stream.get("v(rfout)"), edges, bits, tau, d, kick_tau, stimulus.SLOT
-    )
-    for slot, bit in enumerate(bits):
-        print(
-            f"slot {slot}: bit {bit} decided {detail['decided'][slot]} c {detail['c'][slot]:+.3f} "
-            f"vpp {detail['vpp'][slot] * 1e3:.1f} mV {'right' if detail['right'][slot] else 'WRONG'}",
-            file=sys.stderr,
-        )
+    reference_vpp = [
+        measure.peak_to_peak(t_pair, v_pair, edge, edge + TEMPLATE_LENGTH) for edge in (pair_edges[1], pair_edges[0])
+    ]
+    figures = {"kick_ns": kick_tau * 1e9}
 
-    figures = {"bits_ok": count, "kick_ns": kick_tau * 1e9, "template_sign": detail["sign"]}
+    for suffix, file_name in runs.items():
+        stream = read_raw(folder / file_name)
+        if suffix in CLOCK_HIGH:
+            high = clock_high_time(stream)
+            print(f"{file_name}: clk high for {high * 1e9:.3f} ns", file=sys.stderr)
+            if abs(high - CLOCK_HIGH[suffix]) > CLOCK_TOLERANCE:
+                raise RuntimeError(f"{file_name}: clk high for {high * 1e9:.3f} ns, not {CLOCK_HIGH[suffix] * 1e9:.1f} ns")
+        count, detail = measure.bits_right(
+            stream.get("time"), stream.get("v(rfout)"), edges, bits, tau, d, kick_tau, stimulus.SLOT
+        )
+        spread = [100.0 * (vpp / reference_vpp[bit] - 1) for vpp, bit in zip(detail["vpp"], bits)]
+        for slot, bit in enumerate(bits):
+            print(
+                f"{file_name} slot {slot}: bit {bit} decided {detail['decided'][slot]} c {detail['c'][slot]:+.3f} "
+                f"vpp {detail['vpp'][slot] * 1e3:.1f} mV ({spread[slot]:+.1f} % from the pair) "
+                f"{'right' if detail['right'][slot] else 'WRONG'}",
+                file=sys.stderr,
+            )
+        figures[f"bits_ok{suffix}"] = count
+        if name == "duty":
+            _, figures[f"vpp_spread{suffix}_pct"] = measure.worst_signed(dict(enumerate(spread)))
+    figures["template_sign"] = detail["sign"]
+
     if name == "prbs":
         t = stream.get("time")
         start = edges[2]

@@ -1,0 +1,74 @@
+Design review
+=============
+
+The plan was reviewed twice before design work, by hand calculation on the specification and the plan alone, with nothing simulated. The first review found R1 to R9, and the plan was fixed for each of them before the first circuit. The second review found C1 to C3, which were taken into the first circuit. The table gives each failing case, its severity, the fix, and the run or test that now covers it. All runs named here are on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 10 28 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - Bits were judged against the difference of the first two burst slots, which are both ones, so a transmitter with swapped polarity could still score every bit.
+     - blocking
+     - Each slot is judged on its own, against a reference pair from a separate run (see C3). Data 1 selects the NMOS pull, so the first lobe at rfout is positive.
+     - prbs and burst benches (bits_ok); pytest ``test_bits_right_inverted_stream`` and ``test_bits_right_swapped_polarity``
+   * - R2
+     - The worst peak-to-peak over all codes was held to the top-code row, so code 01 failed on a healthy circuit.
+     - blocking
+     - ``vpp_mv`` is printed at code 11 only; the other codes print under their own names.
+     - pulse bench (``vpp_11_mv``, ``vpp_10_mv``, ``vpp_01_mv``)
+   * - R3
+     - The window closed 2.0 ns after the kick and shrank at ss_hot, which widened the narrow band past 1.3 GHz.
+     - blocking
+     - The kick delay and the window close come from one starved chain, and the window closes at least 3.0 ns after the kick.
+     - pulse bench ``bw_narrow`` at every corner (1.28 GHz worst, ss_hot)
+   * - R4
+     - The buffer's current step through the choke is common to both polarities and makes spectral lines at multiples of 100 MHz.
+     - blocking
+     - Third-order high-pass output network and soft window edges.
+     - pulse bench ``lf_common_db`` at every corner (27 dB worst, ss_hot code 01). The model's PSD row comes with the model and is pending.
+   * - R5
+     - The width NMOS sat between the tank and vmid, so its gate drive followed the tank swing and its damping depended on polarity.
+     - blocking
+     - The resistor is AC-coupled to the tank with its source at vss, and its gate is split to half the node swing.
+     - block bench ``benches/blocks/tank.sp`` (conductance spread and kick asymmetry); pulse and mismatch benches per code
+   * - R6
+     - At ss_hot the combiner's drive and the buffer's gain both fall, giving 130 to 200 mVpp against 250.
+     - blocking
+     - Charge per pulse set from iref through current-source units.
+     - pulse bench ``vpp_mv`` at ss_hot. Still open: 92 mV at ss_hot, listed in signoff/pending.
+   * - R7
+     - One unit of three at code 01 cannot meet the asymmetry row at 3 sigma.
+     - serious
+     - Four equal units give 2, 3 and 4 units for codes 01, 10 and 11.
+     - mismatch bench, worst code per sample. Still open: the kicks themselves spread far more than the units (see doc/failure_runt_kicks.md).
+   * - R8
+     - The shared buffer's square law makes a code-dependent systematic asymmetry.
+     - serious
+     - Source degeneration and a limited modulation depth.
+     - pulse bench ``asym_*_pct`` per code. Still open: the code dependence seen so far comes from the kick path, not the buffer.
+   * - R9
+     - The bank switches' off capacitance cut the trim range from 13 % to about 8 %.
+     - serious
+     - A fourth bit, and the range budgeted with off capacitance counted.
+     - block bench ``benches/blocks/tank.sp`` (range -15.5 to +13.5 % at tt); pulse bench ``cap_code`` inside the range at every corner
+   * - C1
+     - Data may change 1 ns after the clock edge, before the kick at about 1.5 ns that it selects, so a legal input sends the wrong polarity. Benches that changed data at mid-slot could not show it.
+     - blocking
+     - Data is captured by a transistor-level flip-flop on the rising clock edge and selects the kick side from its output. The bench data is valid only from 1 ns before to 1 ns after each edge, and carries the opposite bit outside that window.
+     - prbs (32 of 32 at tt) and burst (6 of 6 at every corner) with that stimulus
+   * - C2
+     - A window built as clk AND NOT delayed clk depends on clock high and low times that the port never limits.
+     - serious
+     - The window is set by the rising clock edge and cleared by the close delay, so it does not follow the clock's falling edge. The port asks for clock high and low times of at least 2 ns each.
+     - duty bench: burst 110100 with clk high for 2 ns and for 8 ns, bits right and each pulse's peak-to-peak against a reference pair
+   * - C3
+     - A half-peak polarity threshold reads the wrong lobe when the second lobe nears half the peak, so a corner or width change can flip a decoded bit.
+     - serious
+     - Each slot is correlated with a data-1 minus data-0 reference pair from a separate run at the same settings, and the reference's own sign is fixed by its first half-cycle after the kick that passes 10 % of its peak. The port uses the same definition.
+     - prbs and burst benches; pytest ``test_template_sign``, ``test_decide_bits_values`` and ``test_bits_right_*``

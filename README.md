@@ -1,26 +1,68 @@
 # hogpulse
 
-hogpulse is a BPSK impulse-radio UWB transmitter IP for the 3.1 to 5.1 GHz band on IHP SG13G2 at 1.2 V, hand-written SPICE on sg13_lv devices. Each rising clock edge fires one pulse into 50 ohm and the data bit picks its polarity. A gate-built impulse of about 110 ps kicks a parallel LC tank through four push/pull combiner units, a MOS resistor across the tank sets its Q (pin width), a cap_cmim bank trims its frequency (cap3 to cap0), and a windowed common-source buffer drives rfout through a third-order high-pass match. The technique follows "A 16.3 pJ/pulse low-complexity and energy-efficient transmitter with adjustable pulse parameters" (section 2).
+hogpulse is a BPSK impulse-radio UWB transmitter IP for the 3.1 to 5.1 GHz band on IHP SG13G2 at 1.2 V. It is hand-written SPICE on sg13_lv devices. Each rising clock edge fires one pulse into a 50 ohm antenna, at up to 100 Mpulse/s, and the data bit picks its polarity. A gate-built kick of about 110 ps drives four push/pull combiner units into a parallel LC tank. A MOS resistor across the tank sets its loaded Q from the analog `width` pin, which trades pulse width against bandwidth, and a cap_cmim bank trims its frequency from `cap3` to `cap0`. A common-source buffer, switched on only around each pulse, drives rfout through a choke and a third-order high-pass match. The technique follows "A 16.3 pJ/pulse low-complexity and energy-efficient transmitter with adjustable pulse parameters" (section 2).
 
 ```
- clk, data -> impulse_generator -> combiner -> tank (coil, cap_bank, tunable_resistor) -> output_buffer -> rfout
-                   |                                                                        ^
-                   +--------------------> onoff_control (window) ---------------------------+
- iref -> bias (starve, combiner and buffer bias, vmid)
+            +------------------+ kick_up_b  +----------+   tank    +---------------+  drain    series MIM
+ clk  ----->| impulse_generator|----------->| combiner |--+--------| output_buffer |--+--||---+---> rfout
+ data ----->| flip-flop, kicks | kick_down  | 4 units  |  |        | CS, degenerated  |        |
+            +------------------+----------->+----------+  |        +---------------+  choke   shunt coil
+                 | fire                        ^ amp1,0   +-- coil to vmid   ^ window    to vdd   to vss
+            +------------------+               |          +-- cap_bank (cap3..cap0)
+            |  onoff_control   |---------------|----------+-- tunable_resistor (width)
+            +------------------+  window       |                             |
+ iref ----->| bias: starve, combiner and buffer bias, vmid                  |
+            +---------------------------------------------------------------+
 ```
+
+## Ports
+
+| Pin | Direction | Description |
+|---|---|---|
+| clk | input | Pulse clock, up to 100 MHz. The rising edge fires one pulse. High and low times at least 2 ns each. |
+| data | input | Polarity. Stable from 1 ns before to 1 ns after the rising clock edge, which captures it. Data 1 gives a pulse whose first half-cycle after the kick (the first excursion past 10 % of its peak) is positive at rfout, data 0 a negative one. |
+| iref | input | 10 uA reference current into the pin. It sets the starve delays, the charge per pulse and the buffer bias. |
+| amp1, amp0 | input | Amplitude code. 01, 10 and 11 drive 2, 3 and 4 combiner units. Static. |
+| cap3 to cap0 | input | Tank capacitor trim, binary, cap3 is the MSB. Static. |
+| width | input | Analog, 0 V (narrow pulse) to vdd (wide pulse). |
+| rfout | output | Into 50 ohm, through the pad's ESD pair and 80 fF. |
+| vdd, vss | supply | 1.08 to 1.32 V. |
+
+The tank coil (2.0 nH), the choke (2.0 nH) and the shunt coil at rfout (1.65 nH), each of Q 12 at 4.1 GHz, are lumped and sit outside the core.
 
 ## Results
 
-This is a first cut. Figures below come from the schematic at tt (mismatch deck, nominal sample, `signoff sim signoff/hogpulse.toml mismatch --corner tt --samples 0`). Every other row is still open and listed in signoff/pending.
+All figures come from the schematic, with estimated wire loads and no layout, in the run `signoff run signoff/hogpulse.toml` of this revision (build/signoff/hogpulse/spec/table.md). The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C), sf and fs (1.2 V, 27 C). Rows that are not met are listed in signoff/pending with their reasons.
 
-| Figure | Value | Run |
-|---|---|---|
-| Vpp at code 11, data 1 / data 0 | 169 / 171 mV | mismatch deck, tt, schematic |
-| Asymmetry at codes 11, 10, 01 | -0.8, -8.5, -18.5 % | mismatch deck, tt, schematic |
+RESULTS_TABLE
+
+The low-frequency estimate (`lf_common_db` from the pulse bench) is how far the part common to a data-1 and a data-0 pulse (their sum) lies under the pulse's peak spectral density below 1 GHz. It stands in for the model's PSD row until the model exists, and is reported here, not bound.
+
+LF_TABLE
 
 ## Set-up and use
 
-    make setup pulses     # simulates one data-1 and one data-0 pulse per code at tt and plots them
+The project needs ngspice and the sign-off tool `signoff` on PATH, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). On a fresh machine:
+
+    make setup pulses     # one data-1 and one data-0 pulse per code at tt, plotted to doc/pulses_tt.png
     make test             # pytest, then signoff run signoff/hogpulse.toml
 
-The project needs the sign-off tool `signoff` (and ngspice) on PATH. Only a last line of SIGNOFF PASS is signed off; the test command also accepts SIGNOFF OPEN, where every failure is on the pending list.
+`signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. The test command also accepts SIGNOFF OPEN, which means that every failure is on the pending list, and it prints that list first.
+
+## Benches
+
+| Bench | Kind | What it prints |
+|---|---|---|
+| pulse | command (benches/pulse.py) | Per corner: the cap code nearest 4.1 GHz, the width for a 1.6 GHz band, then per amplitude code the band edges, wide and narrow bandwidths, peak-to-peak, signed asymmetry and the low-frequency estimate |
+| mismatch | deck | Per sample: peak-to-peak of a data-1 and a data-0 pulse at each code, and the worst code's signed asymmetry |
+| prbs | deck | 32 PRBS7 bits at 100 Mpulse/s at tt: bits right and energy per pulse |
+| burst | deck | 110100 at every corner: bits right |
+| duty | deck | 110100 with clk high for 2 ns and for 8 ns: bits right and the worst pulse's peak-to-peak against its reference |
+
+A slot's bit is decided by correlating it with a data-1 minus data-0 reference pair from a separate run at the same settings. The reference's own sign is fixed by its first half-cycle after the kick, and every slot must also reach half the median peak-to-peak of its run. Bench data is valid only from 1 ns before to 1 ns after each clock edge and carries the opposite bit outside that window, so a transmitter that samples data late sends the wrong polarity.
+
+## Documents
+
+- doc/design_review.rst: the review findings and the runs that cover them
+- doc/tank.md: the capacitor bank and the tunable resistor
+- doc/failure_*.md: design failures met on the way, with cause and fix
