@@ -17,8 +17,8 @@ $(VENV)/.done: pyproject.toml
 
 # one data-1 and one data-0 pulse at each amplitude code, tt, plotted to doc/pulses_tt.png
 pulses: setup
-	signoff sim signoff/hogpulse.toml mismatch --corner tt
-	python3 benches/plot_pulses.py build/signoff/hogpulse.sim.mismatch/spec/mismatch/tt doc/pulses_tt.png
+	signoff sim signoff/hogpulse.toml mismatch --corner tt --samples 0 --out build/pulses
+	python3 benches/plot_pulses.py build/pulses/spec/mismatch/tt doc/pulses_tt.png
 
 test: pytest signoff
 

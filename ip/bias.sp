@@ -10,18 +10,18 @@ xsn vsp vsn vss vss sg13_lv_nmos w=2u l=1u $ 1:1 copy of iref
 xsp vsp vsp vdd vdd sg13_lv_pmos w=4u l=1u $ starve reference for the timing blocks
 
 * combiner NMOS reference
-xbnm vbn vsp vdd vdd sg13_lv_pmos w=26u l=1u $ 65 uA: about 1 mA a unit
-xbnd vbn vbn vss vss sg13_lv_nmos w=1.6u l=0.5u $ one fifteenth of a unit source at its current density
+xbnm vbn vsp vdd vdd sg13_lv_pmos w=26u l=1u $ 65 uA
+xbnd vbn vbn vss vss sg13_lv_nmos w=1.6u l=0.5u $ same length as the unit sources
 
 * combiner PMOS reference
-xbpm vbp vsn vss vss sg13_lv_nmos w=13u l=1u $ 65 uA: about 1 mA a unit
-xbpd vbp vbp vdd vdd sg13_lv_pmos w=4.5u l=0.5u $ one fifteenth of a unit source
+xbpm vbp vsn vss vss sg13_lv_nmos w=13u l=1u $ 65 uA
+xbpd vbp vbp vdd vdd sg13_lv_pmos w=4.5u l=0.5u $ same length as the unit sources
 
 * buffer gate replica, one 96th of the buffer
-xgbm vgbuf vsp vdd vdd sg13_lv_pmos w=10u l=1u $ 25 uA against 2.4 mA in the buffer
-xgbd vgbuf vgbuf rsrc vss sg13_lv_nmos w=0.5u l=0.13u $ 48u/96
-xgbr rsrc rsw vss rppd w=0.5u l=2.9u $ 96 times the buffer's degeneration
-xgbs rsw vdd vss vss sg13_lv_nmos w=0.5u l=0.13u $ replica of the open window switch
+xgbm vgbuf vsp vdd vdd sg13_lv_pmos w=8.5u l=1u $ 21 uA: about 2.7 mA in the buffer with the window open
+xgbc vgbuf vdd rdrain vss sg13_lv_nmos w=1.34u l=0.13u $ replica of the open window cascode, 128u/96
+xgbd rdrain vgbuf rsrc vss sg13_lv_nmos w=0.67u l=0.13u $ 64u/96
+xgbr rsrc vss vss rppd w=0.5u l=1.07u $ 96 times the buffer's degeneration
 
 * mid-supply for the coil's cold end
 xmidt vdd vmid vss rppd w=0.5u l=115u $ 60 kohm: 10 uA through the divider

@@ -16,16 +16,18 @@ rtank tank_coil vmid 4.29
 ctank_hot tank vss 30f
 ctank_cold vmid vss 30f
 
-* choke, 2.0 nH, Q 12 at 4.1 GHz
-lchoke drain choke_coil 2.0n
-rchoke choke_coil vdd 4.29
-cchoke_hot drain vss 30f
-cchoke_cold vdd vss 30f
+* The end capacitances of the output coils scale with their inductance from the tank coil's 30 fF.
 
-* shunt coil at rfout, 1.65 nH, Q 12 at 4.1 GHz
-lshunt rfout shunt_coil 1.65n
-rshunt shunt_coil vss 3.54
-cshunt_hot rfout vss 30f
+* choke, 3.4 nH, Q 12 at 4.1 GHz
+lchoke drain choke_coil 3.4n
+rchoke choke_coil vdd 7.30
+cchoke_hot drain vss 50f
+cchoke_cold vdd vss 50f
+
+* shunt coil at rfout, 2.6 nH, Q 12 at 4.1 GHz
+lshunt rfout shunt_coil 2.6n
+rshunt shunt_coil vss 5.58
+cshunt_hot rfout vss 40f
 
 * wire loads, estimated
 cw_tank tank vss 20f

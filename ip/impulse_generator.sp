@@ -27,8 +27,8 @@ xs3n slave_f q vss vss sg13_lv_nmos w=0.15u l=0.13u
 xs4n slave_f clk_b slave vss sg13_lv_nmos w=0.15u l=0.13u
 xs4p slave_f clk_d slave vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* side select, q_b high picks the push kick
-xq1p q_b q vdd vdd sg13_lv_pmos w=2u l=0.13u  ; drives two gate stacks
+* side select
+xq1p q_b q vdd vdd sg13_lv_pmos w=2u l=0.13u
 xq1n q_b q vss vss sg13_lv_nmos w=1u l=0.13u
 
 * kick delay
@@ -43,67 +43,110 @@ xa21p ramp_a2 late_a vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
 xa21s ramp_a2 vsn tail_a2 vss sg13_lv_nmos w=6u l=1u ng=3  ; 3 x 2u fingers, 30 uA
 xa21n tail_a2 late_a vss vss sg13_lv_nmos w=1u l=0.13u  ; switch, small drop at 30 uA
 xa21c ramp_a2 vss cap_cmim w=1.8u l=1.8u  ; 5 fF
-xa22p sense_a2 ramp_a2 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; unit sense inverter
-xa22n sense_a2 ramp_a2 vss vss sg13_lv_nmos w=0.5u l=0.13u
-xa23p sense_a2_b sense_a2 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; taper toward fire
-xa23n sense_a2_b sense_a2 vss vss sg13_lv_nmos w=1u l=0.13u
-xa24p fire sense_a2_b vdd vdd sg13_lv_pmos w=4u l=0.13u  ; drives the width stage, splitters and close delay
-xa24n fire sense_a2_b vss vss sg13_lv_nmos w=2u l=0.13u
+xa22p sense_a2 ramp_a2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  ; sense inverter, also starts the spacing ramp
+xa22n sense_a2 ramp_a2 vss vss sg13_lv_nmos w=0.75u l=0.13u
+xa23p sense_a2_b sense_a2 vdd vdd sg13_lv_pmos w=3u l=0.13u  ; taper toward fire
+xa23n sense_a2_b sense_a2 vss vss sg13_lv_nmos w=1.5u l=0.13u
+xa24p fire sense_a2_b vdd vdd sg13_lv_pmos w=8u l=0.13u  ; drives the first kick ramp, its formers and the close delay
+xa24n fire sense_a2_b vss vss sg13_lv_nmos w=4u l=0.13u
 
-* impulse width
-* A local short-channel mirror feeds the width stage, because 1u starve devices carry too much
-* drain capacitance for a 100 ps ramp. Its 10 uA is the only static current of the block.
+* kick widths and spacing
+* Each kick lasts while a starved ramp falls from vdd to its sense threshold. A third, lighter ramp
+* starts the second kick about half a tank period after the first, whatever the kick width. A local
+* short-channel mirror feeds the ramps, because 1u starve devices carry too much drain capacitance for
+* a 100 ps ramp. Its 10 uA is the only static current of the block.
 xk1p fast_bias vsp vdd vdd sg13_lv_pmos w=4u l=1u  ; copies 10 uA, static
 xk1n fast_bias fast_bias vss vss sg13_lv_nmos w=0.5u l=0.3u  ; unit finger of the width mirror
-xk1c fast_bias vss cap_cmim w=12u l=12u  ; 216 fF holds the bias while the width stage switches
-xw1p ramp_w fire vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
-xw1n ramp_w fire tail_w vss sg13_lv_nmos w=2u l=0.13u  ; low drop so the mirror sets the current
-xw1s tail_w fast_bias vss vss sg13_lv_nmos w=16u l=0.3u ng=32  ; 32 x 0.5u fingers, 320 uA, sets the 110 ps width
-xw2p delayed_1 ramp_w vdd vdd sg13_lv_pmos w=1u l=0.13u  ; unit sense inverter, light ramp load
-xw2n delayed_1 ramp_w vss vss sg13_lv_nmos w=0.5u l=0.13u
-xw3p delayed_b delayed_1 vdd vdd sg13_lv_pmos w=4u l=0.13u  ; drives e2 and e4
-xw3n delayed_b delayed_1 vss vss sg13_lv_nmos w=2u l=0.13u
+xk1c fast_bias vss cap_cmim w=12u l=12u  ; 216 fF holds the bias while the ramps switch
 
-* edge phases for both kicks
-* Both edges reach the nor3 through one inverter and the nand3 through two, so each kick sees the
-* same edge pair. e3 and e4 are sized so the push kick leaves together with the pull kick at tt.
-xe1p fire_b fire vdd vdd sg13_lv_pmos w=5u l=0.13u  ; balanced rise and fall
-xe1n fire_b fire vss vss sg13_lv_nmos w=2.5u l=0.13u
-xe2p delayed delayed_b vdd vdd sg13_lv_pmos w=5u l=0.13u  ; same as e1, same load
-xe2n delayed delayed_b vss vss sg13_lv_nmos w=2.5u l=0.13u
-xe3p fire_late fire_b vdd vdd sg13_lv_pmos w=8u l=0.13u  ; lag that lines the push kick up with the pull kick
-xe3n fire_late fire_b vss vss sg13_lv_nmos w=4u l=0.13u
-xe4p delayed_late_b delayed vdd vdd sg13_lv_pmos w=8u l=0.13u  ; same as e3
-xe4n delayed_late_b delayed vss vss sg13_lv_nmos w=4u l=0.13u
+* first kick ramp
+xw1p ramp_1 fire vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
+xw1n ramp_1 fire tail_1 vss sg13_lv_nmos w=2u l=0.13u  ; low drop so the mirror sets the current
+xw1s tail_1 fast_bias vss vss sg13_lv_nmos w=24u l=0.3u ng=48  ; 48 x 0.5u fingers, 480 uA
+xw2p sense_1 ramp_1 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; sense inverter, light ramp load
+xw2n sense_1 ramp_1 vss vss sg13_lv_nmos w=1u l=0.13u
+xw3p end_1 sense_1 vdd vdd sg13_lv_pmos w=8u l=0.13u  ; ends the first kick at the formers
+xw3n end_1 sense_1 vss vss sg13_lv_nmos w=4u l=0.13u
 
-* push kick, nand3
-* The select device sits next to the output, so the idle side never shares charge with the stack.
-xu1p push_b q_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u  ; balanced against the 2.4u stack
-xu2p push_b fire_late vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xu3p push_b delayed_late_b vdd vdd sg13_lv_pmos w=1.6u l=0.13u
-xu1n push_b q_b push_s1 vss sg13_lv_nmos w=2.4u l=0.13u  ; three in series
-xu2n push_s1 fire_late push_s2 vss sg13_lv_nmos w=2.4u l=0.13u
-xu3n push_s2 delayed_late_b vss vss sg13_lv_nmos w=2.4u l=0.13u
+* kick spacing ramp
+xg1p ramp_s sense_a2 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; starts two stages ahead of fire to make up for its own taper
+xg1n ramp_s sense_a2 tail_s vss sg13_lv_nmos w=2u l=0.13u
+xg1s tail_s fast_bias vss vss sg13_lv_nmos w=2.8u l=0.3u ng=6  ; 6 x 0.47u fingers, 56 uA, puts the kicks 120 ps apart at tt
+xg2p late_s ramp_s vdd vdd sg13_lv_pmos w=1u l=0.13u  ; same taper as the fire driver, so both kicks start on alike edges
+xg2n late_s ramp_s vss vss sg13_lv_nmos w=0.5u l=0.13u
+xg3p late_s_b late_s vdd vdd sg13_lv_pmos w=3u l=0.13u
+xg3n late_s_b late_s vss vss sg13_lv_nmos w=1.5u l=0.13u
+xg4p fire_2 late_s_b vdd vdd sg13_lv_pmos w=8u l=0.13u
+xg4n fire_2 late_s_b vss vss sg13_lv_nmos w=4u l=0.13u
+
+* second kick ramp, a copy of the first
+xw5p ramp_2 fire_2 vdd vdd sg13_lv_pmos w=1u l=0.13u
+xw5n ramp_2 fire_2 tail_2 vss sg13_lv_nmos w=2u l=0.13u
+xw5s tail_2 fast_bias vss vss sg13_lv_nmos w=24u l=0.3u ng=48
+xw6p sense_2 ramp_2 vdd vdd sg13_lv_pmos w=2u l=0.13u
+xw6n sense_2 ramp_2 vss vss sg13_lv_nmos w=1u l=0.13u
+xw7p end_2 sense_2 vdd vdd sg13_lv_pmos w=8u l=0.13u
+xw7n end_2 sense_2 vss vss sg13_lv_nmos w=4u l=0.13u
+xw9p close_2 fire_2 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; dummy, loads fire_2 as the spacing ramp and close delay load fire
+xw9n close_2 fire_2 vss vss sg13_lv_nmos w=3u l=0.13u
+
+* kick formers, one nand3 per side and kick
+* Every pulse uses both sides. Data 1 sends the pull kick first and the push kick second, data 0 the
+* reverse, so both polarities are made by the same devices and their mismatch largely cancels.
+xf1p push_1_b fire vdd vdd sg13_lv_pmos w=6u l=0.13u
+xf2p push_1_b end_1 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xf3p push_1_b q_b vdd vdd sg13_lv_pmos w=6u l=0.13u
+xf1n push_1_b fire push_1_s1 vss sg13_lv_nmos w=9u l=0.13u
+xf2n push_1_s1 end_1 push_1_s2 vss sg13_lv_nmos w=9u l=0.13u
+xf3n push_1_s2 q_b vss vss sg13_lv_nmos w=9u l=0.13u
+
+xf4p pull_1_b fire vdd vdd sg13_lv_pmos w=4u l=0.13u
+xf5p pull_1_b end_1 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xf6p pull_1_b q vdd vdd sg13_lv_pmos w=4u l=0.13u
+xf4n pull_1_b fire pull_1_s1 vss sg13_lv_nmos w=6u l=0.13u
+xf5n pull_1_s1 end_1 pull_1_s2 vss sg13_lv_nmos w=6u l=0.13u
+xf6n pull_1_s2 q vss vss sg13_lv_nmos w=6u l=0.13u
+
+xf7p push_2_b fire_2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xf8p push_2_b end_2 vdd vdd sg13_lv_pmos w=6u l=0.13u
+xf9p push_2_b q vdd vdd sg13_lv_pmos w=6u l=0.13u
+xf7n push_2_b fire_2 push_2_s1 vss sg13_lv_nmos w=9u l=0.13u
+xf8n push_2_s1 end_2 push_2_s2 vss sg13_lv_nmos w=9u l=0.13u
+xf9n push_2_s2 q vss vss sg13_lv_nmos w=9u l=0.13u
+
+xf10p pull_2_b fire_2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xf11p pull_2_b end_2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xf12p pull_2_b q_b vdd vdd sg13_lv_pmos w=4u l=0.13u
+xf10n pull_2_b fire_2 pull_2_s1 vss sg13_lv_nmos w=6u l=0.13u
+xf11n pull_2_s1 end_2 pull_2_s2 vss sg13_lv_nmos w=6u l=0.13u
+xf12n pull_2_s2 q_b vss vss sg13_lv_nmos w=6u l=0.13u
+
+* kick merge, both kicks of a side into one nand2
+* Each nand2 pull-down is split into two stacks in opposite order, so the first and second kicks see the
+* same gate.
+xm5p push push_1_b vdd vdd sg13_lv_pmos w=9u l=0.13u
+xm6p push push_2_b vdd vdd sg13_lv_pmos w=9u l=0.13u
+xm5n push push_1_b push_s vss sg13_lv_nmos w=6u l=0.13u
+xm6n push_s push_2_b vss vss sg13_lv_nmos w=6u l=0.13u
+xm9n push push_2_b push_t vss sg13_lv_nmos w=6u l=0.13u
+xm10n push_t push_1_b vss vss sg13_lv_nmos w=6u l=0.13u
+xm7p pull pull_1_b vdd vdd sg13_lv_pmos w=10u l=0.13u
+xm8p pull pull_2_b vdd vdd sg13_lv_pmos w=10u l=0.13u
+xm7n pull pull_1_b pull_s vss sg13_lv_nmos w=5u l=0.13u
+xm8n pull_s pull_2_b vss vss sg13_lv_nmos w=5u l=0.13u
+xm11n pull pull_2_b pull_t vss sg13_lv_nmos w=5u l=0.13u
+xm12n pull_t pull_1_b vss vss sg13_lv_nmos w=5u l=0.13u
 
 * push driver
-xu4p push push_b vdd vdd sg13_lv_pmos w=2.4u l=0.13u  ; fanout 4 into the last stage
-xu4n push push_b vss vss sg13_lv_nmos w=1.2u l=0.13u
-xu5p kick_up_b push vdd vdd sg13_lv_pmos w=10u l=0.13u  ; about 80 fF of switch gates
-xu5n kick_up_b push vss vss sg13_lv_nmos w=5u l=0.13u
-
-* pull kick, nor3
-xd1p pull q_b pull_s1 vdd sg13_lv_pmos w=6u l=0.13u  ; three in series, sets the kick start
-xd2p pull_s1 fire_b pull_s2 vdd sg13_lv_pmos w=6u l=0.13u
-xd3p pull_s2 delayed vdd vdd sg13_lv_pmos w=6u l=0.13u
-xd1n pull q_b vss vss sg13_lv_nmos w=1.2u l=0.13u  ; sets the kick end
-xd2n pull fire_b vss vss sg13_lv_nmos w=1.2u l=0.13u
-xd3n pull delayed vss vss sg13_lv_nmos w=1.2u l=0.13u
+* The pull side has one inverter more. This driver is kept weak so that both sides reach their switches
+* at the same time, which keeps the kick spacing equal for both data values.
+xu5p kick_up_b push vdd vdd sg13_lv_pmos w=5.6u l=0.13u
+xu5n kick_up_b push vss vss sg13_lv_nmos w=2.8u l=0.13u
 
 * pull driver
-* d4 switches low so the slow nor3 rise is not stretched, and its size trims the pull width to the push width.
-xd4p pull_b pull vdd vdd sg13_lv_pmos w=2.8u l=0.13u  ; low threshold, sized up for the 32 um of pull switches
-xd4n pull_b pull vss vss sg13_lv_nmos w=2u l=0.13u
-xd5p kick_down pull_b vdd vdd sg13_lv_pmos w=12u l=0.13u  ; full swing into about 60 fF of switch gates within the 110 ps kick
-xd5n kick_down pull_b vss vss sg13_lv_nmos w=3u l=0.13u
+xd4p pull_d pull vdd vdd sg13_lv_pmos w=8u l=0.13u
+xd4n pull_d pull vss vss sg13_lv_nmos w=5u l=0.13u
+xd5p kick_down pull_d vdd vdd sg13_lv_pmos w=12u l=0.13u  ; four unit gates and wire, about 40 fF
+xd5n kick_down pull_d vss vss sg13_lv_nmos w=10u l=0.13u
 
 .ends impulse_generator

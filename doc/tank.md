@@ -40,25 +40,36 @@ Each switch drain has a 120 kohm pull-down so that an off node sits at 0 V and n
 | width | in | Analog, 0 V (off, narrow pulse) to vdd (lowest resistance, wide pulse) |
 | vss | supply | Ground |
 
-An NMOS (w=2.3u, l=0.8u) runs from an internal node to vss. A 0.49 pF cap_cmim couples the node to the tank (80 ohm at 4.1 GHz) and a 290 kohm rhigh holds it at 0 V DC, so the source sits at vss and the gate has the whole 0 V to vdd range.
+An NMOS (w=6.4u, l=0.8u) runs from an internal node to vss. A 1.0 pF cap_cmim couples the node to the tank (39 ohm at 4.1 GHz) and a 290 kohm rhigh holds it at 0 V DC, so the source sits at vss and the gate has the whole 0 V to vdd range.
 
-A plain MOS resistor is not odd-symmetric. Its triode current has a square-law term that lowers the conductance as the swing grows and makes a positive kick ring differently from a negative one. We feed the gate through a 120 kohm rhigh and split it to the node and to vss with two equal 14 fF cap_cmim, so at RF the gate rides on half the node swing and the square-law term cancels. Compared with the gate tied straight to `width`, this cut the kick polarity difference from 0.39% to 0.10% and the conductance change over a 0.35 V swing from 5.1% to 1.9% at tt. The long channel avoids the velocity saturation that made a 0.13 um device drop 28% in conductance over the same swing.
+A plain MOS resistor is not odd-symmetric. Its triode current has a square-law term that lowers the conductance as the swing grows and makes a positive kick ring differently from a negative one. We feed the gate through a 120 kohm rhigh and split it to the node and to vss with two cap_cmim, so at RF the gate rides on half the node swing and the square-law term cancels. The split is not even. The device's own gate-to-bulk and gate-to-source capacitance already sits on the vss side, so xcgs (10 fF) is much smaller than xcgn (43 fF). We set xcgs for the smallest second harmonic in the current of a lone resistor copy driven by a 0.3 V, 4.1 GHz sine at width = vdd. The long channel avoids the velocity saturation that made a 0.13 um device drop 28% in conductance over a 0.35 V swing.
 
-We sized the device for a loaded Q of 7.5 at tt rather than for exactly 1.4 kohm. The bank loads the tank by about 27 kohm at its working code instead of the 12 kohm budget, so 1.4 kohm would only give a Q of 7.95 (1.54 GHz). At 1.18 kohm the wide setting reaches Q 7.5 at tt and still gives a 1.44 GHz estimate at ss_hot, where `width` is already at its top. At the other corners `width` can be trimmed down from vdd.
+| Second harmonic of the resistor current, 0.3 V sine at width = vdd | tt | ss_hot | ff_cold |
+|----|----|----|----|
+| Present split (xcgn 43 fF, xcgs 10 fF) | 0.10% | 0.58% | 0.22% |
+| Even split (43 fF each), same device | 1.16% | 1.37% | 0.87% |
+| First device (w=2.3u, 14 fF each) | 1.40% | 1.57% | 1.11% |
+
+The coupling capacitor is large on purpose. Its reactance in series with the device shows at the tank as a capacitance that grows as `width` rises. The pulse bench chooses the capacitor code at width = vdd and only then trims `width` down, so this capacitance moves the band up after the code is chosen. On a 7.2 um device with a 0.49 pF coupling capacitor the tank capacitance moved by 26 fF between width = 0 V and vdd, and at tt the band ended at 5.12 GHz after the trim. With 1.0 pF and the present 6.4 um device it moves by 14 fF, and tt ends at 5.09 GHz.
+
+We sized the device on the whole transmitter rather than on the tank testbench. The testbench estimate 3 f0/Q holds for the tank voltage but not at rfout. The first device (1.18 kohm, loaded Q 7.5 on the testbench) promised 1.63 GHz at tt, and the pulse bench measured 1.27 GHz with `width` at vdd. Two things narrow the band at rfout. The output high-pass network holds the lower -10 dB edge near 3.2 GHz, so the band widens almost only on its upper side. The buffer's switch-on transient, about 1 ns ahead of the pulse and of the same sign for both polarities, adds a ripple of 1 to 2 dB with a 1 GHz period, so the -10 dB edges move in steps rather than smoothly. In the transmitter at tt, a loaded Q of 5.9 (the first device with 1.5 kohm more across the tank) gave 1.66 GHz at rfout, and Q 5.2 gave 1.82 GHz. The device gives 420 ohm at width = 1.2 V at tt and 630 ohm at ss_hot, which puts width = vdd at 1.75 GHz or more at every corner except fs (see the known gaps) and leaves the per-corner trim room to land on 1.6 GHz.
+
+The narrow setting is not limited by the resistor. In the transmitter the tank's own decay gives a loaded Q of 10.8 at width = 0 V at both tt and ss_hot, with the coil's Q of 12 taking most of the loss. The wider narrow-setting band at ss_hot comes from the rfout waveform, where the smaller pulse at that corner (86 mVpp against 151 mVpp at tt, code 11) sits on the same switch-on transient. The resistor's off-state loss (about 110 kohm) costs about 0.5% of the narrow Q.
 
 | Device | Type | Size | Purpose |
 |--------|------|------|---------|
-| xcc | cap_cmim | 18u x 18u (0.49 pF) | Couples the node to the tank |
+| xcc | cap_cmim | 26u x 26u (1.0 pF) | Couples the node to the tank |
 | xrh | rhigh | w=0.5u l=100u (290 kohm) | Holds the node at 0 V |
 | xrg | rhigh | w=0.5u l=40u (120 kohm) | Gate feed from `width` |
-| xcgn, xcgs | cap_cmim | 3u x 3u (14 fF each) | Split the gate between node and vss |
-| xm | sg13_lv_nmos | w=2.3u l=0.8u ng=2 | The resistor |
+| xcgn | cap_cmim | 5.3u x 5.3u (43 fF) | Node side of the gate split |
+| xcgs | cap_cmim | 2.5u x 2.5u (10 fF) | vss side of the gate split |
+| xm | sg13_lv_nmos | w=6.4u l=0.8u ng=4 | The resistor |
 
 ## Testbench
 
 The testbench (`benches/blocks/tank.sp`) builds the tank around the two blocks: the coil as 2.0 nH in series with 4.29 ohm to a 0.6 V mid rail with 40 pF, 30 fF at each coil end, and the other blocks on the tank as 0.15 pF and 15 kohm. It first sweeps all 16 codes in AC at the wide setting and takes f0 where the tank impedance is real. The bank's parallel resistance is read at that f0 from a lone copy of the bank driven by a voltage source, so the coil does not enter the figure. The tank capacitance per code is 1/((2 pi f0)^2 L), and the range and steps are given against code 8. The best code is the one with f0 nearest 4.1 GHz.
 
-At the best code, a lone copy of the resistor gives its parallel resistance and capacitance at the wide and off settings. The same copy takes a 4.1 GHz sine of 0.02 V and then 0.35 V amplitude, and its conductance is taken from the power dissipated over 15 periods. The tank itself takes a 3 mA, 110 ps current kick (0.33 pC, 20 ps edges) of each sign at the wide setting and a positive kick at the narrow setting. Q comes from the decay of the swing over four periods, and the bandwidth is estimated as 3 f0/Q.
+At the best code, a lone copy of the resistor gives its parallel resistance and capacitance at the wide and off settings. The same copy takes a 4.1 GHz sine of 0.02 V and then 0.35 V amplitude, and its conductance is taken from the power dissipated over 15 periods. The tank itself takes a 3 mA, 110 ps current kick (0.33 pC, 20 ps edges) of each sign at the wide setting and a positive kick at the narrow setting. Q comes from the decay of the swing over four periods, and the bandwidth is estimated as 3 f0/Q. This estimate describes the tank voltage and reads well above the band at rfout (see the tunable resistor above), so we use the testbench for Q, linearity and trim range and judge the bandwidth on the pulse bench.
 
 | Figure | Meaning |
 |--------|---------|
@@ -77,58 +88,79 @@ At the best code, a lone copy of the resistor gives its parallel resistance and 
 
 ## Results
 
-All figures below come from the schematic (no layout parasitics), run in ngspice-45 with the testbench as it stands, swapping only its model section for each corner. The corners are tt (1.2 V, 27 C), ss_hot (mos_ss, res_wcs, cap_wcs, 1.08 V, 85 C), ff_cold (mos_ff, res_bcs, cap_bcs, 1.32 V, -40 C), sf and fs (1.2 V, 27 C).
+All figures below come from the schematic (no layout parasitics), run in ngspice-45 with the testbench as it stands, swapping only its model section for each corner. The model lines name the libraries without a path, so they were given the PDK's full paths. The corners are tt (1.2 V, 27 C), ss_hot (mos_ss, res_wcs, cap_wcs, 1.08 V, 85 C), ff_cold (mos_ff, res_bcs, cap_bcs, 1.32 V, -40 C), sf and fs (1.2 V, 27 C).
 
 | Figure | tt | ss_hot | ff_cold | sf | fs |
 |--------|----|--------|---------|----|----|
-| best_code | 7 | 4 | 11 | 7 | 7 |
-| f0_ghz | 4.096 | 4.096 | 4.085 | 4.094 | 4.098 |
-| f0_narrow_ghz | 4.108 | 4.103 | 4.107 | 4.106 | 4.110 |
-| rbank_kohm | 26.8 | 25.6 | 25.7 | 26.5 | 26.8 |
-| rbank_min_kohm | 15.5 | 10.2 | 21.5 | 15.2 | 15.5 |
-| range_low_pct | -15.5 | -16.5 | -14.4 | -15.4 | -15.6 |
-| range_high_pct | 13.5 | 14.4 | 12.6 | 13.4 | 13.6 |
-| max_step_pct | 2.02 | 2.14 | 1.88 | 2.01 | 2.04 |
-| r_wide_ohm | 1175 | 1786 | 787 | 1207 | 1152 |
-| c_wide_ff | 17.8 | 17.0 | 20.7 | 17.6 | 17.9 |
-| r_off_kohm | 149 | 164 | 131 | 149 | 149 |
-| c_off_ff | 13.5 | 14.3 | 12.8 | 13.5 | 13.5 |
-| conductance_spread_pct | -1.9 | -1.8 | -2.3 | -2.3 | -1.7 |
-| q_wide | 7.54 | 8.51 | 6.44 | 7.60 | 7.49 |
-| q_narrow | 11.28 | 11.27 | 11.26 | 11.28 | 11.29 |
-| bw_wide_ghz | 1.63 | 1.44 | 1.90 | 1.62 | 1.64 |
-| bw_narrow_ghz | 1.09 | 1.09 | 1.09 | 1.09 | 1.09 |
-| vpp_up_mv | 447.0 | 461.6 | 426.0 | 447.9 | 446.4 |
-| vpp_down_mv | 447.5 | 462.0 | 426.4 | 448.4 | 446.8 |
-| vpp_asym_pct | -0.10 | -0.09 | -0.10 | -0.10 | -0.09 |
-| vpp_narrow_mv | 494.5 | 493.7 | 494.3 | 494.2 | 494.9 |
+| best_code | 6 | 3 | 8 | 6 | 6 |
+| f0_ghz | 4.089 | 4.106 | 4.117 | 4.088 | 4.090 |
+| f0_narrow_ghz | 4.128 | 4.130 | 4.195 | 4.125 | 4.130 |
+| rbank_kohm | 29.4 | 33.8 | 29.9 | 29.1 | 29.3 |
+| rbank_min_kohm | 15.8 | 10.3 | 22.2 | 15.5 | 15.8 |
+| range_low_pct | -15.3 | -16.3 | -14.2 | -15.2 | -15.4 |
+| range_high_pct | 13.4 | 14.2 | 12.4 | 13.3 | 13.5 |
+| max_step_pct | 1.99 | 2.11 | 1.85 | 1.98 | 2.01 |
+| r_wide_ohm | 418 | 634 | 281 | 428 | 410 |
+| c_wide_ff | 34.8 | 30.2 | 46.9 | 34.3 | 35.2 |
+| r_off_kohm | 111 | 121 | 98 | 111 | 111 |
+| c_off_ff | 20.8 | 21.8 | 19.8 | 20.8 | 20.8 |
+| conductance_spread_pct | -1.7 | -1.5 | -2.1 | -2.0 | -1.5 |
+| q_wide | 4.67 | 5.87 | 3.56 | 4.74 | 4.61 |
+| q_narrow | 11.31 | 11.38 | 10.93 | 11.31 | 11.30 |
+| bw_wide_ghz | 2.63 | 2.10 | 3.47 | 2.59 | 2.66 |
+| bw_narrow_ghz | 1.08 | 1.08 | 1.13 | 1.08 | 1.09 |
+| vpp_up_mv | 377.1 | 413.6 | 344.4 | 379.5 | 375.4 |
+| vpp_down_mv | 377.2 | 413.5 | 344.5 | 379.5 | 375.5 |
+| vpp_asym_pct | -0.01 | 0.02 | -0.03 | 0.00 | -0.02 |
+| vpp_narrow_mv | 497.8 | 498.4 | 508.6 | 497.4 | 498.2 |
 
-The code sweep at the three main corners is given below. Each corner's best code sits at least four codes from either end.
+The code sweep at the three main corners is given below. The resistor's capacitance is part of the tank, so these frequencies include it.
 
 | Code | tt f0 (GHz) | tt R (kohm) | ss_hot f0 (GHz) | ss_hot R (kohm) | ff_cold f0 (GHz) | ff_cold R (kohm) |
 |------|-------------|-------------|-----------------|-----------------|------------------|------------------|
-| 0 | 4.411 | 109.5 | 4.292 | 108.3 | 4.533 | 108.9 |
-| 1 | 4.362 | 77.8 | 4.241 | 62.2 | 4.487 | 89.4 |
-| 2 | 4.314 | 55.9 | 4.191 | 41.7 | 4.441 | 68.1 |
-| 3 | 4.268 | 47.2 | 4.143 | 33.3 | 4.397 | 60.9 |
-| 4 | 4.222 | 36.2 | 4.096 | 25.6 | 4.354 | 46.4 |
-| 5 | 4.179 | 32.8 | 4.051 | 22.5 | 4.313 | 43.5 |
-| 6 | 4.136 | 28.8 | 4.007 | 19.6 | 4.272 | 38.5 |
-| 7 | 4.096 | 26.8 | 3.966 | 17.9 | 4.233 | 36.7 |
-| 8 | 4.054 | 22.0 | 3.923 | 15.1 | 4.193 | 29.0 |
-| 9 | 4.016 | 20.9 | 3.884 | 14.2 | 4.157 | 28.1 |
-| 10 | 3.978 | 19.5 | 3.845 | 13.1 | 4.120 | 26.3 |
-| 11 | 3.942 | 18.8 | 3.808 | 12.5 | 4.085 | 25.7 |
-| 12 | 3.906 | 17.1 | 3.771 | 11.5 | 4.050 | 23.2 |
-| 13 | 3.871 | 16.6 | 3.736 | 11.1 | 4.017 | 22.8 |
-| 14 | 3.837 | 15.8 | 3.701 | 10.5 | 3.984 | 21.7 |
-| 15 | 3.805 | 15.5 | 3.668 | 10.2 | 3.953 | 21.5 |
+| 0 | 4.356 | 110.3 | 4.252 | 109.0 | 4.445 | 110.1 |
+| 1 | 4.309 | 78.9 | 4.202 | 63.1 | 4.400 | 91.3 |
+| 2 | 4.262 | 56.9 | 4.153 | 42.3 | 4.356 | 69.8 |
+| 3 | 4.217 | 48.2 | 4.106 | 33.8 | 4.314 | 62.8 |
+| 4 | 4.172 | 36.9 | 4.060 | 26.0 | 4.272 | 47.8 |
+| 5 | 4.130 | 33.5 | 4.016 | 22.9 | 4.233 | 44.9 |
+| 6 | 4.089 | 29.4 | 3.973 | 19.9 | 4.193 | 39.7 |
+| 7 | 4.049 | 27.4 | 3.933 | 18.2 | 4.156 | 38.0 |
+| 8 | 4.009 | 22.4 | 3.891 | 15.3 | 4.117 | 29.9 |
+| 9 | 3.971 | 21.4 | 3.852 | 14.4 | 4.082 | 29.1 |
+| 10 | 3.935 | 19.9 | 3.814 | 13.3 | 4.046 | 27.1 |
+| 11 | 3.899 | 19.2 | 3.778 | 12.7 | 4.013 | 26.6 |
+| 12 | 3.864 | 17.5 | 3.742 | 11.7 | 3.979 | 23.9 |
+| 13 | 3.830 | 17.0 | 3.707 | 11.2 | 3.946 | 23.6 |
+| 14 | 3.797 | 16.2 | 3.674 | 10.7 | 3.915 | 22.5 |
+| 15 | 3.765 | 15.8 | 3.641 | 10.3 | 3.884 | 22.2 |
+
+## Transmitter results
+
+The pulse bench (`signoff sim signoff/hogpulse.toml pulse --corner CORNER`) gives the figures below on the schematic, nominal sample. It chooses the capacitor code at width = vdd, bisects `width` for 1.6 GHz on a single data-1 pulse at code 11, and then measures a data-1 and a data-0 pulse at each amplitude code. The wide bandwidth is the smaller of the two pulses and the narrow bandwidth the larger. The first device (w=2.3u, 0.49 pF coupling, even 14 fF split) is given for comparison.
+
+| Corner | Device | Code | width (V) | bw at width = vdd (GHz) | Band (GHz) | bw_wide 11 / 10 / 01 (GHz) | bw_narrow, worst code (GHz) |
+|--------|--------|------|-----------|--------------------------|------------|----------------------------|-----------------------------|
+| tt | first | 12 | 1.20 | 1.27 | 3.29 to 4.77 | 1.27 / 1.23 / 1.22 | 1.04 |
+| tt | present | 8 | 0.79 | 1.98 | 3.27 to 5.09 | 1.69 / 1.48 / 1.39 | 1.10 |
+| ss_hot | first | 4 | 1.08 | 1.51 | 3.32 to 4.89 | 1.42 / 1.43 / 1.03 | 1.28 |
+| ss_hot | present | 5 | 0.78 | 1.75 | 3.24 to 4.86 | 1.49 / 1.49 / 1.49 | 1.20 |
+| fs | first | 13 | 1.20 | 1.23 | 3.30 to 4.75 | 1.23 / 1.21 / 1.18 | 1.01 |
+| fs | present | 12 | 1.20 | 1.48 | 3.14 to 4.98 | 1.48 / 1.44 / 1.39 | 0.98 |
+| sf | present | 12 | 0.79 | 1.95 | 3.16 to 4.82 | 1.53 / 1.44 / 1.39 | 1.15 |
+| ff_cold | present | 15 | 0.70 | 2.44 | 3.24 to 4.98 | 1.51 / 1.50 / 1.49 | 1.15 |
+
+The trim pulse now reaches 1.6 GHz at tt, ss_hot, sf and ff_cold, and the narrow setting stays at or under 1.20 GHz at every corner run. At ss_hot the narrow band fell from 1.28 to 1.20 GHz while the tank's own narrow Q stayed at 10.8. On single data-1 pulses at ss_hot the first device gave 1.25 GHz at code 4 and 1.21 GHz at code 5, and the present one 1.23 and 1.19 GHz, so the gain comes from the new code and from the lower tank frequency, not from less loss.
+
+The pulse is a little smaller with more damping. At code 11 the wide pulse is 151 mVpp at tt and 86 mVpp at ss_hot, against 155 and 94 mVpp with the first device at width = vdd.
 
 ## Known gaps
 
-- At ss_hot the bank drops below 12 kohm at codes 12 to 15 (10.2 kohm at code 15). Those codes are not used there, because cap_wcs moves the ss_hot best code down to 4 (25.6 kohm). Holding 12 kohm at every code of ss_hot would need wider switches, and their off capacitance would take the range at tt below 13%.
-- At ff_cold the high side of the range is 12.6% against code 8. This is still enough, because its best code is 11.
-- The wide bandwidth estimate at ss_hot is 1.44 GHz, close to the 1.4 GHz pulse limit, with `width` already at vdd. The pulse bandwidth should be checked on the full transmitter.
-- The resistor is 1.18 kohm at tt rather than 1.4 kohm, for the reason given above.
+- fs does not reach 1.6 GHz. Its data-1 pulse is about two thirds of its data-0 pulse (asymmetry near -42% at code 11 with either device), so the buffer's switch-on transient is large beside it, and its spectrum sits just under -10 dB from 3.2 to 3.4 GHz. `width` stays at vdd with 1.48 GHz. More damping does not help. With 500 ohm more across the tank the shoulder rose over -10 dB and the lower edge dropped to 2.95 GHz, outside the band. This waits for the kick path and the buffer's switch-on transient.
+- At ff_cold the pulse bench chooses code 15, the end of the bank. At width = vdd the tank is damped to Q 3.6 (testbench), the lower edge at rfout is held by the output high-pass, and the band centre moves only about 7 MHz per code, so no code brings it down to 4.1 GHz. After the trim (0.70 V) the band is 3.24 to 4.98 GHz, so code 15 is about right for that corner. Choosing the code after `width` is set would avoid this, and would also let the bank be centred again.
+- The bisection trims on one data-1 pulse, so the measured wide bandwidth (the smaller of a data-1 and a data-0 pulse) lands under 1.6 GHz. At codes 10 and 01 it is lower still (1.39 GHz at tt, code 01), because of the kick path.
+- Because of the 1 GHz ripple at rfout, the bandwidth moves in steps as `width` changes. At tt the trim lands at 1.69 GHz rather than 1.6 GHz, with the upper edge at 5.09 GHz.
+- At ss_hot the bank drops below 12 kohm at codes 12 to 15 (10.3 kohm at code 15). Those codes are not used there. The pulse bench chooses code 5 (22.9 kohm) at ss_hot.
+- At ff_cold the high side of the range is 12.4% against code 8 on the testbench.
 - The kick swings the tank by about 0.2 V to 0.27 V, not 0.35 V, so the conductance spread is measured with the 0.35 V sine on the lone resistor copy.
 - No layout has been drawn. The 1.65 mm of switch width and the long rhigh feeds will add wiring capacitance and resistance that these figures do not include.
