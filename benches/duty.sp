@@ -1,7 +1,7 @@
 hogpulse duty: burst 110100 with clk high for 2 ns and for 8 ns, after a data-1/data-0 reference pair
 
 * typical trims from the pulse bench at tt
-.param amp1=1 amp0=1 cap3=0 cap2=1 cap1=1 cap0=1 width=1.2
+.param amp1=1 amp0=1 cap3=0 cap2=0 cap1=0 cap0=1 width=0.71
 .param reference=1
 
 .include $ROOT/ip/hogpulse.sp

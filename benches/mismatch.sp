@@ -1,7 +1,7 @@
 hogpulse mismatch: one data-1 and one data-0 pulse at each amplitude code
 
 * typical trims from the pulse bench at tt
-.param amp1=1 amp0=1 cap3=0 cap2=1 cap1=1 cap0=1 width=1.2
+.param amp1=1 amp0=1 cap3=0 cap2=0 cap1=0 cap0=1 width=0.71
 
 .include $ROOT/ip/hogpulse.sp
 .include $ROOT/benches/fixture.sp

@@ -1,7 +1,7 @@
 hogpulse prbs: 32 pseudo-random bits at 100 Mpulse/s, then a data-1/data-0 reference pair
 
 * typical trims from the pulse bench at tt
-.param amp1=1 amp0=1 cap3=0 cap2=1 cap1=1 cap0=1 width=1.2
+.param amp1=1 amp0=1 cap3=0 cap2=0 cap1=0 cap0=1 width=0.71
 .param reference=0
 
 .include $ROOT/ip/hogpulse.sp

@@ -26,12 +26,12 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - The window closed 2.0 ns after the kick and shrank at ss_hot, which widened the narrow band past 1.3 GHz.
      - blocking
      - The kick delay and the window close come from one starved chain, and the window closes at least 3.0 ns after the kick.
-     - pulse bench ``bw_narrow`` at every corner (1.28 GHz worst, ss_hot)
+     - pulse bench ``bw_narrow`` at every corner (1.24 GHz worst, ss_hot)
    * - R4
      - The buffer's current step through the choke is common to both polarities and makes spectral lines at multiples of 100 MHz.
      - blocking
      - Third-order high-pass output network and soft window edges.
-     - pulse bench ``lf_common_db`` at every corner (27 dB worst, ss_hot code 01). The model's PSD row comes with the model and is pending.
+     - pulse bench ``lf_common_db`` at every corner (46 dB worst). The model's PSD row comes with the model and is pending.
    * - R5
      - The width NMOS sat between the tank and vmid, so its gate drive followed the tank swing and its damping depended on polarity.
      - blocking
@@ -40,23 +40,23 @@ The plan was reviewed twice before design work, by hand calculation on the speci
    * - R6
      - At ss_hot the combiner's drive and the buffer's gain both fall, giving 130 to 200 mVpp against 250.
      - blocking
-     - Charge per pulse set from iref through current-source units.
-     - pulse bench ``vpp_mv`` at ss_hot. Still open: 92 mV at ss_hot, listed in signoff/pending.
+     - Charge per pulse set from iref through current-source units, full-swing kicks, and a cascoded buffer with a 150 ohm drain load.
+     - pulse bench ``vpp_mv`` at ss_hot (284 mV)
    * - R7
      - One unit of three at code 01 cannot meet the asymmetry row at 3 sigma.
      - serious
      - Four equal units give 2, 3 and 4 units for codes 01, 10 and 11.
-     - mismatch bench, worst code per sample. Still open: the kicks themselves spread far more than the units (see doc/failure_runt_kicks.md).
+     - mismatch bench, worst code per sample. Still open and listed in signoff/pending: the spread now comes from the kick generator's ramps and drivers rather than the units.
    * - R8
      - The shared buffer's square law makes a code-dependent systematic asymmetry.
      - serious
      - Source degeneration and a limited modulation depth.
-     - pulse bench ``asym_*_pct`` per code. Still open: the code dependence seen so far comes from the kick path, not the buffer.
+     - pulse bench ``asym_*_pct`` per code (within 0.6 % of each other at every corner)
    * - R9
      - The bank switches' off capacitance cut the trim range from 13 % to about 8 %.
      - serious
      - A fourth bit, and the range budgeted with off capacitance counted.
-     - block bench ``benches/blocks/tank.sp`` (range -15.5 to +13.5 % at tt); pulse bench ``cap_code`` inside the range at every corner
+     - block bench ``benches/blocks/tank.sp`` (range -15.3 to +13.4 % at tt); own row ``cap_code_margin`` on the pulse bench. Still open and listed in signoff/pending: the code lands on 0 at ss_hot and 15 at ff_cold, because the kick widths still move the pulse centre with the process (doc/failure_kick_spacing.md).
    * - C1
      - Data may change 1 ns after the clock edge, before the kick at about 1.5 ns that it selects, so a legal input sends the wrong polarity. Benches that changed data at mid-slot could not show it.
      - blocking

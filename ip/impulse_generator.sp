@@ -36,7 +36,7 @@ xq1n q_b q vss vss sg13_lv_nmos w=1u l=0.13u
 xa11p ramp_a1 run vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
 xa11s ramp_a1 vsn tail_a1 vss sg13_lv_nmos w=6u l=1u ng=3  ; 3 x 2u fingers, 30 uA
 xa11n tail_a1 run vss vss sg13_lv_nmos w=1u l=0.13u  ; switch, small drop at 30 uA
-xa11c ramp_a1 vss cap_cmim w=1.8u l=1.8u  ; 5 fF
+xa11c ramp_a1 vss cap_cmim w=1u l=1u  ; 2 fF, trimmed back for the heavier sense_a2 load
 xa12p late_a ramp_a1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; unit sense inverter
 xa12n late_a ramp_a1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xa21p ramp_a2 late_a vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
@@ -54,24 +54,26 @@ xa24n fire sense_a2_b vss vss sg13_lv_nmos w=4u l=0.13u
 * Each kick lasts while a starved ramp falls from vdd to its sense threshold. A third, lighter ramp
 * starts the second kick about half a tank period after the first, whatever the kick width. A local
 * short-channel mirror feeds the ramps, because 1u starve devices carry too much drain capacitance for
-* a 100 ps ramp. Its 10 uA is the only static current of the block.
+* a 100 ps ramp. Its 10 uA is the only static current of the block. The ramp switches are made wide
+* because a narrow switch drops most of the ramp voltage, pushes the mirror device into triode and lets
+* the switch and its gate edge set the ramp, which then follows the process corner like a gate delay.
 xk1p fast_bias vsp vdd vdd sg13_lv_pmos w=4u l=1u  ; copies 10 uA, static
 xk1n fast_bias fast_bias vss vss sg13_lv_nmos w=0.5u l=0.3u  ; unit finger of the width mirror
 xk1c fast_bias vss cap_cmim w=12u l=12u  ; 216 fF holds the bias while the ramps switch
 
 * first kick ramp
 xw1p ramp_1 fire vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
-xw1n ramp_1 fire tail_1 vss sg13_lv_nmos w=2u l=0.13u  ; low drop so the mirror sets the current
+xw1n ramp_1 fire tail_1 vss sg13_lv_nmos w=12u l=0.13u  ; wide, keeps tail_1 above the mirror saturation voltage
 xw1s tail_1 fast_bias vss vss sg13_lv_nmos w=24u l=0.3u ng=48  ; 48 x 0.5u fingers, 480 uA
-xw2p sense_1 ramp_1 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; sense inverter, light ramp load
-xw2n sense_1 ramp_1 vss vss sg13_lv_nmos w=1u l=0.13u
-xw3p end_1 sense_1 vdd vdd sg13_lv_pmos w=8u l=0.13u  ; ends the first kick at the formers
-xw3n end_1 sense_1 vss vss sg13_lv_nmos w=4u l=0.13u
+xw2p sense_1 ramp_1 vdd vdd sg13_lv_pmos w=4u l=0.13u  ; sense inverter, sized for a fast end_1
+xw2n sense_1 ramp_1 vss vss sg13_lv_nmos w=2u l=0.13u
+xw3p end_1 sense_1 vdd vdd sg13_lv_pmos w=12u l=0.13u  ; ends the first kick at the formers
+xw3n end_1 sense_1 vss vss sg13_lv_nmos w=6u l=0.13u
 
 * kick spacing ramp
 xg1p ramp_s sense_a2 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; starts two stages ahead of fire to make up for its own taper
-xg1n ramp_s sense_a2 tail_s vss sg13_lv_nmos w=2u l=0.13u
-xg1s tail_s fast_bias vss vss sg13_lv_nmos w=2.8u l=0.3u ng=6  ; 6 x 0.47u fingers, 56 uA, puts the kicks 120 ps apart at tt
+xg1n ramp_s sense_a2 tail_s vss sg13_lv_nmos w=12u l=0.13u  ; wide, so the mirror and not the slow sense_a2 edge sets the ramp
+xg1s tail_s fast_bias vss vss sg13_lv_nmos w=6u l=0.3u ng=12  ; 12 x 0.5u fingers, 120 uA, puts the kicks 122 ps apart
 xg2p late_s ramp_s vdd vdd sg13_lv_pmos w=1u l=0.13u  ; same taper as the fire driver, so both kicks start on alike edges
 xg2n late_s ramp_s vss vss sg13_lv_nmos w=0.5u l=0.13u
 xg3p late_s_b late_s vdd vdd sg13_lv_pmos w=3u l=0.13u
@@ -81,12 +83,12 @@ xg4n fire_2 late_s_b vss vss sg13_lv_nmos w=4u l=0.13u
 
 * second kick ramp, a copy of the first
 xw5p ramp_2 fire_2 vdd vdd sg13_lv_pmos w=1u l=0.13u
-xw5n ramp_2 fire_2 tail_2 vss sg13_lv_nmos w=2u l=0.13u
+xw5n ramp_2 fire_2 tail_2 vss sg13_lv_nmos w=12u l=0.13u
 xw5s tail_2 fast_bias vss vss sg13_lv_nmos w=24u l=0.3u ng=48
-xw6p sense_2 ramp_2 vdd vdd sg13_lv_pmos w=2u l=0.13u
-xw6n sense_2 ramp_2 vss vss sg13_lv_nmos w=1u l=0.13u
-xw7p end_2 sense_2 vdd vdd sg13_lv_pmos w=8u l=0.13u
-xw7n end_2 sense_2 vss vss sg13_lv_nmos w=4u l=0.13u
+xw6p sense_2 ramp_2 vdd vdd sg13_lv_pmos w=4u l=0.13u
+xw6n sense_2 ramp_2 vss vss sg13_lv_nmos w=2u l=0.13u
+xw7p end_2 sense_2 vdd vdd sg13_lv_pmos w=12u l=0.13u
+xw7n end_2 sense_2 vss vss sg13_lv_nmos w=6u l=0.13u
 xw9p close_2 fire_2 vdd vdd sg13_lv_pmos w=2u l=0.13u  ; dummy, loads fire_2 as the spacing ramp and close delay load fire
 xw9n close_2 fire_2 vss vss sg13_lv_nmos w=3u l=0.13u
 

@@ -1,6 +1,8 @@
 * Shaping tank with cap_bank and tunable_resistor
 
 * ---- models: stripped when run under sign-off ----
+* By hand, run from this folder with the kit's models folder on ngspice's sourcepath
+* (setcs sourcepath = ( $sourcepath /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models ) in .spiceinit).
 .lib cornerMOSlv.lib mos_tt
 .lib cornerRES.lib res_typ
 .lib cornerCAP.lib cap_typ

@@ -34,11 +34,26 @@ The tank coil (2.0 nH), the choke (2.0 nH) and the shunt coil at rfout (1.65 nH)
 
 All figures come from the schematic, with estimated wire loads and no layout, in the run `signoff run signoff/hogpulse.toml` of this revision (build/signoff/hogpulse/spec/table.md). The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C), sf and fs (1.2 V, 27 C). Rows that are not met are listed in signoff/pending with their reasons.
 
-RESULTS_TABLE
+PULSE_TABLE_INTRO
+
+| Figure (pulse bench) | Unit | tt | ss_hot | ff_cold | sf | fs |
+|---|---|---|---|---|---|---|
+| Capacitor code |  | 4 | 0 | 15 | 5 | 3 |
+| Width setting | V | 0.79 | 0.84 | 0.78 | 0.86 | 0.71 |
+| Lower -10 dB edge, wide | GHz | 3.23 | 3.13 | 3.21 | 3.23 | 3.23 |
+| Upper -10 dB edge, wide | GHz | 4.96 | 4.88 | 4.93 | 4.96 | 4.97 |
+| Bandwidth, wide, worst code | GHz | 1.57 | 1.59 | 1.56 | 1.57 | 1.58 |
+| Bandwidth, narrow, worst code | GHz | 1.19 | 1.24 | 1.05 | 1.14 | 1.22 |
+| Peak-to-peak, code 11 | mV | 425 | 284 | 464 | 399 | 445 |
+| Asymmetry, code 11 | % | -1.8 | -1.9 | -4.3 | -2.3 | -1.6 |
+| Asymmetry, code 10 | % | -1.8 | -0.7 | -4.7 | -2.1 | -1.7 |
+| Asymmetry, code 01 | % | -2.0 | -0.4 | -4.8 | -2.2 | -1.6 |
+| Common part under the peak below 1 GHz, worst code | dB | 46 | 46 | 46 | 46 | 47 |
+
+ROWS_TABLE
 
 The low-frequency estimate (`lf_common_db` from the pulse bench) is how far the part common to a data-1 and a data-0 pulse (their sum) lies under the pulse's peak spectral density below 1 GHz. It stands in for the model's PSD row until the model exists, and is reported here, not bound.
 
-LF_TABLE
 
 ## Set-up and use
 
