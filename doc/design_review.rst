@@ -66,7 +66,7 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - A window built as clk AND NOT delayed clk depends on clock high and low times that the port never limits.
      - serious
      - The window is set by the rising clock edge and cleared by the close delay, so it does not follow the clock's falling edge. The port asks for clock high and low times of at least 2 ns each.
-     - duty bench: burst 110100 with clk high for 2 ns and for 8 ns, bits right and each pulse's peak-to-peak against a reference pair
+     - duty bench: burst 110100 with clk high for 2 ns and for 8 ns at every corner, 6 of 6 bits right and every pulse within 2.3 % of its reference pulse's peak-to-peak (own rows ``clk_high_*``)
    * - C3
      - A half-peak polarity threshold reads the wrong lobe when the second lobe nears half the peak, so a corner or width change can flip a decoded bit.
      - serious
