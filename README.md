@@ -76,7 +76,6 @@ The mismatch, prbs, burst and duty decks run with fixed trims of capacitor code 
 - One mismatch sample in 30 loses its operating point (doc/failure_operating_point.md).
 - Nothing has been drawn or extracted yet, and the real-number model does not exist yet.
 
-
 ## Set-up and use
 
 The project needs ngspice and the sign-off tool `signoff` on PATH, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). On a fresh machine:
