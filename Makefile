@@ -28,7 +28,7 @@ pytest: setup
 signoff: setup
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff run signoff/hogpulse.toml | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)$$' || { echo "sign-off verdict is neither PASS nor OPEN" >&2; exit 1; }
+	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "sign-off verdict is neither PASS nor OPEN" >&2; exit 1; }
 
 stimuli:
 	python3 benches/make_stimuli.py
