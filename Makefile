@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup pulses test pytest signoff stimuli clean
+.PHONY: setup pulses test pytest signoff layout stimuli clean
 
 setup: $(VENV)/.done
 
@@ -29,6 +29,13 @@ signoff: setup
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff run signoff/hogpulse.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "sign-off verdict is neither PASS nor OPEN" >&2; exit 1; }
+
+# drawn core, from IHP's PCells
+DRAWN := combiner tunable_resistor cap_bank
+layout: $(DRAWN:%=build/gds/%.gds)
+
+build/gds/%.gds: layout/draw.py layout/%.py
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd block=$* -rd out=$@ -r layout/draw.py
 
 stimuli:
 	python3 benches/make_stimuli.py

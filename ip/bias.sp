@@ -24,9 +24,13 @@ xgbd rdrain vgbuf rsrc vss sg13_lv_nmos w=0.67u l=0.13u $ 64u/96
 xgbr rsrc vss vss rppd w=0.5u l=1.07u $ 96 times the buffer's degeneration
 
 * mid-supply for the coil's cold end
-xmidt vdd vmid vss rppd w=0.5u l=115u $ 60 kohm: 10 uA through the divider
-xmidb vmid vss vss rppd w=0.5u l=115u $ 60 kohm
-xmidc vmid vss cap_cmim w=163u l=163u $ 40 pF takes each pulse's 0.33 pC with 8 mV of step
+* Push and pull charge differ by up to a fifth over the corners, and that net charge flows through the
+* tank coil into vmid on every pulse. The divider is made stiff enough that a running stream moves vmid
+* by tens of mV instead of a few hundred, and its time constant is short enough that the benches' streams
+* reach that level within a few slots.
+xmidt vdd vmid vss rppd w=0.5u l=11.5u $ 6 kohm: 100 uA through the divider
+xmidb vmid vss vss rppd w=0.5u l=11.5u $ 6 kohm
+xmidc vmid vss cap_cmim w=82u l=82u $ 10 pF: 30 ns with the divider, a few mV of step per pulse
 
 * decoupling
 xdsn vsn vss cap_cmim w=36u l=36u $ 2 pF

@@ -3,8 +3,8 @@
 
 * blocks
 xbias iref vsn vsp vbn vbp vgbuf vmid vdd vss bias
-xgen clk data run vsn vsp kick_up_b kick_down fire vdd vss impulse_generator
-xwin clk fire vsn vsp run window vdd vss onoff_control
+xgen clk data run vsp kick_up_b kick_down fire vdd vss impulse_generator
+xwin clk fire vsp run window vdd vss onoff_control
 xcomb kick_up_b kick_down amp1 amp0 vbn vbp tank vdd vss combiner
 xbank tank cap3 cap2 cap1 cap0 vss cap_bank
 xres tank width vss tunable_resistor

@@ -1,5 +1,5 @@
 * Impulse generator: data flip-flop, kick delay and the push and pull kick formers
-.subckt impulse_generator clk data run vsn vsp kick_up_b kick_down fire vdd vss
+.subckt impulse_generator clk data run vsp kick_up_b kick_down fire vdd vss
 
 * clock buffer
 xck1p clk_b clk vdd vdd sg13_lv_pmos w=1u l=0.13u  ; unit inverter, light clk load
@@ -31,17 +31,29 @@ xs4p slave_f clk_d slave vdd sg13_lv_pmos w=0.3u l=0.13u
 xq1p q_b q vdd vdd sg13_lv_pmos w=2u l=0.13u
 xq1n q_b q vss vss sg13_lv_nmos w=1u l=0.13u
 
+* starve bias
+* The starved stages switch their sources, so each pulse pulls charge from their gate line. A local
+* diode with no decoupling settles that line within a nanosecond. On the shared, decoupled vsn the same
+* charge took two slots to settle and moved the kick delay with the pulse history.
+xk2p starve_bias vsp vdd vdd sg13_lv_pmos w=8u l=1u  ; copies 20 uA
+xk2n starve_bias starve_bias vss vss sg13_lv_nmos w=1u l=0.5u  ; the starve devices' density
+xk2c starve_bias vss cap_cmim w=8u l=8u  ; 100 fF: under 1 ns with the diode, settled long before the next pulse
+
 * kick delay
 * Each stage starves only the falling ramp, so run going low clears the chain within a few gate delays.
+* The tail is driven high between pulses. Left floating, it crept up through the starve device for
+* hundreds of ns, so the charge that the next pulse took from starve_bias depended on the idle time.
 xa11p ramp_a1 run vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
-xa11s ramp_a1 vsn tail_a1 vss sg13_lv_nmos w=6u l=1u ng=3  ; 3 x 2u fingers, 30 uA
+xa11s ramp_a1 starve_bias tail_a1 vss sg13_lv_nmos w=1.5u l=0.5u  ; 30 uA, small gate for little charge per pulse
 xa11n tail_a1 run vss vss sg13_lv_nmos w=1u l=0.13u  ; switch, small drop at 30 uA
+xa11h tail_a1 run vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; holds the tail high between pulses
 xa11c ramp_a1 vss cap_cmim w=1u l=1u  ; 2 fF, trimmed back for the heavier sense_a2 load
 xa12p late_a ramp_a1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; unit sense inverter
 xa12n late_a ramp_a1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xa21p ramp_a2 late_a vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
-xa21s ramp_a2 vsn tail_a2 vss sg13_lv_nmos w=6u l=1u ng=3  ; 3 x 2u fingers, 30 uA
+xa21s ramp_a2 starve_bias tail_a2 vss sg13_lv_nmos w=1.5u l=0.5u  ; 30 uA
 xa21n tail_a2 late_a vss vss sg13_lv_nmos w=1u l=0.13u  ; switch, small drop at 30 uA
+xa21h tail_a2 late_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; holds the tail high between pulses
 xa21c ramp_a2 vss cap_cmim w=1.8u l=1.8u  ; 5 fF
 xa22p sense_a2 ramp_a2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  ; sense inverter, also starts the spacing ramp
 xa22n sense_a2 ramp_a2 vss vss sg13_lv_nmos w=0.75u l=0.13u
