@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup pulses test pytest signoff layout stimuli clean
+.PHONY: setup pulses test pytest signoff layout trims stimuli clean
 
 setup: $(VENV)/.done
 
@@ -25,7 +25,7 @@ test: pytest signoff
 pytest: setup
 	python3 -m pytest -q
 
-signoff: setup
+signoff: setup layout
 	@echo "== signoff/pending"; cat signoff/pending
 	signoff run signoff/hogpulse.toml | tee build/signoff.log
 	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "sign-off verdict is neither PASS nor OPEN" >&2; exit 1; }
@@ -36,6 +36,10 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/draw.py layout/%.py
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd block=$* -rd out=$@ -r layout/draw.py
+
+# the pulse bench's whole-range trim search at every corner, into benches/trims.csv
+trims: setup layout
+	python3 benches/search_trims.py
 
 stimuli:
 	python3 benches/make_stimuli.py

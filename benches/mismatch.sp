@@ -1,29 +1,30 @@
 hogpulse mismatch: one data-1 and one data-0 pulse at each amplitude code
 
-* typical trims from the pulse bench at tt
-.param amp1=1 amp0=1 cap3=0 cap2=0 cap1=0 cap0=1 width=0.71
+* the corner's trims, written by run_deck.py
+.param amp1=1 amp0=1
+.include trims.sp
 
 .include $ROOT/ip/hogpulse.sp
 .include $ROOT/benches/fixture.sp
-.include $ROOT/benches/stimuli/pair.sp
-rlink data_pair data_src 1m
+.include $ROOT/benches/stimuli/stream.sp
+rlink data_stream data_src 1m
 
-.options method=gear reltol=1e-4
 
 .control
+set num_threads=1
 save v(rfout)
-tran 2p 22n 0 1.9p
+tran 2p 42n 0 20p
 write mismatch_11.raw
 alterparam amp0=0
 reset
 save v(rfout)
-tran 2p 22n 0 1.9p
+tran 2p 42n 0 20p
 write mismatch_10.raw
 alterparam amp1=0
 alterparam amp0=1
 reset
 save v(rfout)
-tran 2p 22n 0 1.9p
+tran 2p 42n 0 20p
 write mismatch_01.raw
 .endc
 .end

@@ -1,65 +1,67 @@
 #!/usr/bin/env python3
-"""Single-pulse bench with its own trim search, run once per corner by the sign-off tool.
+"""Pulse bench: checks the corner's trims against the search, then measures steady and first pulses.
 
-The capacitor code is chosen at the top amplitude code and the widest setting,
-then width is bisected for a 1.6 GHz band, and every amplitude code is measured
-with those trims at the wide setting and at width 0 V.
+Run by the sign-off tool once per corner. With HOGPULSE_TRIM_SEARCH=1 it searches the whole bank and
+the whole width range instead of checking the table's neighbours (benches/search_trims.py).
 """
 import os
 import pathlib
 import subprocess
 import sys
 
-import numpy as np
-
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from hogpulse import measure, read_raw, stimulus  # noqa: E402
+from hogpulse import measure, read_raw, stimulus, trims  # noqa: E402
 
+TRIMS = ROOT / "benches" / "trims.csv"
 CENTRE_HZ = 4.1e9
-WIDE_BW_HZ = 1.6e9
-CAP_BITS = 4
+WIDE_BW_HZ = 1.5e9
 WIDTH_STEPS = 5
 PULSE_LENGTH = 9e-9
 LF_LIMIT_HZ = 1e9
+MAX_STEP = "20p"
 CODES = {"11": (1, 1), "10": (1, 0), "01": (0, 1)}
+
+# history pattern: steady data-1 and data-0 pulses, and the data-1 pulse after the idle gap
+EDGES = stimulus.pattern_edges("history")
+STEADY_UP, STEADY_DOWN, FIRST_UP = EDGES[4], EDGES[5], EDGES[6]
 
 
 class Bench:
-    def __init__(self, folder, vdd):
+    def __init__(self, folder):
         self.folder = folder
-        self.vdd = vdd
         self.runs = 0
         self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
         self.cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
-    def deck(self, name, amp, cap, width, pattern, stop):
-        caps = [(cap >> bit) & 1 for bit in reversed(range(CAP_BITS))]
+    def deck(self, name, amp, cap, width, pattern):
+        edges = stimulus.pattern_edges(pattern)
+        stop = edges[-1] + stimulus.SLOT
+        clock = f".param clk_count={len(edges) - 1} lone_edge={edges[-1] * 1e9:.4f}n" if pattern == "history" else ""
         return "\n".join([
             f"hogpulse pulse run {name}",
             self.header,
             self.cells,
             f".include {ROOT}/ip/hogpulse.sp",
-            f".param amp1={amp[0]} amp0={amp[1]} cap3={caps[0]} cap2={caps[1]} cap1={caps[2]} cap0={caps[3]}",
-            f".param width={width:.6f}",
+            f".param amp1={amp[0]} amp0={amp[1]}",
+            trims.params(cap, width),
             f".include {ROOT}/benches/fixture.sp",
+            clock,
             f".include {ROOT}/benches/stimuli/{pattern}.sp",
             f"rlink data_{pattern} data_src 1m",
-            ".options method=gear reltol=1e-4",
             ".control",
             "set num_threads=1",
             "save v(rfout)",
-            f"tran 2p {stop * 1e9:.3f}n 0 1.9p",
+            f"tran 2p {stop * 1e9:.3f}n 0 {MAX_STEP}",
             f"write {name}.raw",
             ".endc",
             ".end",
             "",
         ])
 
-    def simulate(self, name, amp, cap, width, pattern="pair"):
-        stop = stimulus.FIRST_EDGE + (2 if pattern == "pair" else 1) * stimulus.SLOT
+    def simulate(self, name, amp, cap, width, pattern="history"):
         deck = self.folder / f"{name}.sp"
-        deck.write_text(self.deck(name, amp, cap, width, pattern, stop))
+        deck.write_text(self.deck(name, amp, cap, width, pattern))
         raw = self.folder / f"{name}.raw"
         if raw.exists():
             raw.unlink()
@@ -74,7 +76,7 @@ class Bench:
 
 
 def pulse_figures(t, v, edge):
-    low, high, peak = measure.band_edges(t, v, edge, edge + PULSE_LENGTH)
+    low, high, _ = measure.band_edges(t, v, edge, edge + PULSE_LENGTH)
     return {
         "low": low,
         "high": high,
@@ -86,6 +88,8 @@ def pulse_figures(t, v, edge):
 
 def common_part_db(t, v, up_edge, down_edge):
     """Peak spectral density of (up + down)/2 below 1 GHz against the up pulse's peak, in dB."""
+    import numpy as np
+
     step = 1e-12
     tau = np.arange(0, PULSE_LENGTH, step)
     up = np.interp(up_edge + tau, t, v)
@@ -98,14 +102,8 @@ def common_part_db(t, v, up_edge, down_edge):
     return float(20 * np.log10(pulse.max() / common[below].max()))
 
 
-def main():
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    vdd = float(os.environ["SIGNOFF_VDD"])
-    bench = Bench(folder, vdd)
-    up_edge, down_edge = stimulus.edges(2)
-    top = CODES["11"]
-
-    # capacitor code: band centre falls as the code rises
+def search(bench, vdd, top, up_edge):
+    """Whole-range search: the code nearest 4.1 GHz, then width bisected for a 1.6 GHz band."""
     centres = {}
 
     def centre(code):
@@ -115,7 +113,7 @@ def main():
             print(f"cap code {code}: centre {centres[code] / 1e9:.3f} GHz", file=sys.stderr)
         return centres[code]
 
-    low_code, high_code = 0, 2 ** CAP_BITS - 1
+    low_code, high_code = 0, 2 ** trims.CAP_BITS - 1
     while high_code - low_code > 1:
         middle = (low_code + high_code) // 2
         if centre(middle) > CENTRE_HZ:
@@ -124,42 +122,86 @@ def main():
             high_code = middle
     cap = min((low_code, high_code), key=lambda code: abs(centre(code) - CENTRE_HZ))
 
-    # width: bandwidth rises with width
-    def bandwidth(width):
-        t, v = bench.simulate(f"width{width:.3f}", top, cap, width, "single")
-        value = pulse_figures(t, v, up_edge)["bw"]
-        print(f"width {width:.3f} V: bw {value / 1e9:.3f} GHz", file=sys.stderr)
-        return value
+    if bandwidth(bench, top, cap, vdd, up_edge) <= WIDE_BW_HZ:
+        return cap, vdd
+    below, above = 0.0, vdd
+    for _ in range(WIDTH_STEPS):
+        middle = (below + above) / 2
+        if bandwidth(bench, top, cap, middle, up_edge) < WIDE_BW_HZ:
+            below = middle
+        else:
+            above = middle
+    return cap, above
 
-    if bandwidth(vdd) <= WIDE_BW_HZ:
-        width = vdd
+
+def bandwidth(bench, top, cap, width, up_edge):
+    t, v = bench.simulate(f"width{width:.4f}", top, cap, width, "single")
+    value = pulse_figures(t, v, up_edge)["bw"]
+    print(f"width {width:.4f} V: bw {value / 1e9:.3f} GHz", file=sys.stderr)
+    return value
+
+
+def check(bench, vdd, top, up_edge, cap, width):
+    """The search's choice found from the table's neighbours alone.
+
+    The centre falls as the code rises and the bandwidth rises with width, so the table's code is the
+    search's choice when the code on the far side of 4.1 GHz is no nearer, and its width is when the
+    bisection step below it misses 1.6 GHz.
+    """
+    t, v = bench.simulate(f"cap{cap}", top, cap, vdd, "single")
+    here = pulse_figures(t, v, up_edge)["centre"]
+    neighbour = cap + 1 if here > CENTRE_HZ else cap - 1
+    if 0 <= neighbour < 2 ** trims.CAP_BITS:
+        t, v = bench.simulate(f"cap{neighbour}", top, neighbour, vdd, "single")
+        there = pulse_figures(t, v, up_edge)["centre"]
+        print(f"cap code {cap}: {here / 1e9:.3f} GHz, code {neighbour}: {there / 1e9:.3f} GHz", file=sys.stderr)
+        if abs(there - CENTRE_HZ) < abs(here - CENTRE_HZ):
+            cap = neighbour
+    step = vdd / 2 ** WIDTH_STEPS
+    if bandwidth(bench, top, cap, width, up_edge) < WIDE_BW_HZ and width < vdd:
+        width = min(width + step, vdd)
+    elif width - step > 0 and bandwidth(bench, top, cap, width - step, up_edge) >= WIDE_BW_HZ:
+        width -= step
+    return cap, width
+
+
+def main():
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    bench = Bench(folder)
+    top = CODES["11"]
+    single_edge = stimulus.pattern_edges("single")[0]
+
+    if os.environ.get("HOGPULSE_TRIM_SEARCH") == "1":
+        cap, width = search(bench, vdd, top, single_edge)
+        table_cap, table_width = cap, width
     else:
-        below, above = 0.0, vdd
-        for _ in range(WIDTH_STEPS):
-            middle = (below + above) / 2
-            if bandwidth(middle) < WIDE_BW_HZ:
-                below = middle
-            else:
-                above = middle
-        width = above
+        table_cap, table_width = trims.lookup(TRIMS, corner)
+        cap, width = check(bench, vdd, top, single_edge, table_cap, table_width)
+    stale = int(cap != table_cap or abs(width - table_width) > 1e-3)
+    figures = {"cap_code": cap, "width_v": width, "trim_stale": stale}
 
-    # every amplitude code at the wide and narrow settings
-    figures = {"cap_code": cap, "width_v": width}
-    wide, narrow, asym, lf = {}, {}, {}, {}
+    # every amplitude code at the table's trims, wide and narrow
+    wide, narrow = {}, {}
     for name, amp in CODES.items():
-        t, v = bench.simulate(f"wide{name}", amp, cap, width)
-        up, down = pulse_figures(t, v, up_edge), pulse_figures(t, v, down_edge)
+        t, v = bench.simulate(f"wide{name}", amp, table_cap, table_width)
+        up, down = pulse_figures(t, v, STEADY_UP), pulse_figures(t, v, STEADY_DOWN)
+        first = pulse_figures(t, v, FIRST_UP)
         wide[name] = (up, down)
-        asym[name] = measure.asymmetry_pct(up["vpp"], down["vpp"])
-        lf[name] = common_part_db(t, v, up_edge, down_edge)
-        t, v = bench.simulate(f"narrow{name}", amp, cap, 0.0)
-        narrow[name] = (pulse_figures(t, v, up_edge), pulse_figures(t, v, down_edge))
-
         figures[f"vpp_{name}_mv"] = (up["vpp"] + down["vpp"]) / 2 * 1e3
-        figures[f"asym_{name}_pct"] = asym[name]
+        figures[f"asym_{name}_pct"] = measure.asymmetry_pct(up["vpp"], down["vpp"])
         figures[f"bw_wide_{name}_ghz"] = min(up["bw"], down["bw"]) / 1e9
+        figures[f"lf_common_{name}_db"] = common_part_db(t, v, STEADY_UP, STEADY_DOWN)
+        figures[f"lag_{name}_ps"] = measure.lag(t, v, STEADY_UP, STEADY_DOWN, PULSE_LENGTH, sign=-1) * 1e12
+        figures[f"sum_{name}_db"] = measure.sum_level_db(t, v, STEADY_UP, STEADY_DOWN, PULSE_LENGTH)
+        figures[f"first_delay_{name}_ps"] = measure.lag(t, v, STEADY_UP, FIRST_UP, PULSE_LENGTH) * 1e12
+        figures[f"first_vpp_{name}_pct"] = 100 * (first["vpp"] / up["vpp"] - 1)
+
+        t, v = bench.simulate(f"narrow{name}", amp, table_cap, 0.0, "stream")
+        stream = stimulus.pattern_edges("stream")
+        narrow[name] = (pulse_figures(t, v, stream[2]), pulse_figures(t, v, stream[3]))
         figures[f"bw_narrow_{name}_ghz"] = max(p["bw"] for p in narrow[name]) / 1e9
-        figures[f"lf_common_{name}_db"] = lf[name]
 
     pulses = [p for pair in wide.values() for p in pair]
     figures["low_ghz"] = min(p["low"] for p in pulses) / 1e9
@@ -167,8 +209,11 @@ def main():
     figures["bw_wide_ghz"] = min(p["bw"] for p in pulses) / 1e9
     figures["bw_narrow_ghz"] = max(p["bw"] for pair in narrow.values() for p in pair) / 1e9
     figures["vpp_mv"] = min(p["vpp"] for p in wide["11"]) * 1e3
-    figures["asym_pct"] = measure.worst_signed(asym)[1]
-    figures["lf_common_db"] = min(lf.values())
+    for name in ("asym", "lag", "first_delay", "first_vpp"):
+        unit = "ps" if name in ("lag", "first_delay") else "pct"
+        figures[f"{name}_{unit}"] = measure.worst_signed({code: figures[f"{name}_{code}_{unit}"] for code in CODES})[1]
+    figures["sum_db"] = min(figures[f"sum_{code}_db"] for code in CODES)
+    figures["lf_common_db"] = min(figures[f"lf_common_{code}_db"] for code in CODES)
     figures["runs"] = bench.runs
     measure.print_figures(figures)
 

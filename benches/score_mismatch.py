@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Signed asymmetry of each amplitude code from the mismatch deck's three pairs."""
+"""Signed asymmetry of each amplitude code from the steady pair of the mismatch deck's three streams."""
 import os
 import pathlib
 import sys
@@ -12,7 +12,7 @@ PULSE_LENGTH = 9e-9
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    up_edge, down_edge = stimulus.edges(2)
+    up_edge, down_edge = stimulus.pattern_edges("stream")[2:4]
     figures = {}
     for code in ("11", "10", "01"):
         raw = read_raw(folder / f"mismatch_{code}.raw")

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Score a stream bench: bits right against a separate data-1/data-0 pair, energy for prbs, pulse spread for duty."""
+"""Score a stream bench: bits right against the steady data-1/data-0 pair of a separate run, energy for prbs, pulse spread for duty."""
 import os
 import pathlib
 import sys
@@ -58,10 +58,10 @@ def main():
     name = sys.argv[1]
     pattern, runs = STREAMS[name]
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    pair = read_raw(folder / f"{name}_pair.raw")
+    pair = read_raw(folder / f"{name}_reference.raw")
     bits = stimulus.patterns()[pattern]
     edges = stimulus.edges(len(bits))
-    pair_edges = stimulus.edges(2)
+    pair_edges = stimulus.pattern_edges("stream")[2:4]
 
     t_pair = pair.get("time")
     v_pair = pair.get("v(rfout)")
@@ -91,6 +91,7 @@ def main():
                 file=sys.stderr,
             )
         figures[f"bits_ok{suffix}"] = count
+        figures[f"correlation{suffix}"] = float(min(abs(c) for c in detail["c"]))
         if name == "duty":
             _, figures[f"vpp_spread{suffix}_pct"] = measure.worst_signed(dict(enumerate(spread)))
     figures["template_sign"] = detail["sign"]

@@ -206,6 +206,62 @@ def energy_per_pulse(t, i_vdd, vdd, t_start, t_stop, pulses, p_extra=None):
     return float(trapezoid(values, times) / pulses)
 
 
+# pulse against pulse
+
+def _pair(t, v, first, second, length, step):
+    t, v = _waveform(t, v)
+    length = _positive(length, "length")
+    step = _positive(step, "step")
+    tau = step * np.arange(int(math.ceil(length / step - 1e-9)))
+    a = _sample(t, v, _finite(first, "first") + tau, "first pulse")
+    b = _sample(t, v, _finite(second, "second") + tau, "second pulse")
+    return a, b
+
+
+def lag(t, v, first, second, length, sign=1, step=0.25e-12):
+    """Delay of the pulse after `second` against the one after `first`, in s.
+
+    Each window starts at its own clock edge. The second pulse is multiplied by
+    sign (-1 compares a data-0 pulse with an inverted data-1 pulse). The delay
+    is the peak of the cross-correlation, refined by a parabola through its
+    three highest points, and must lie within a quarter period of the carrier
+    around zero to be unambiguous.
+    """
+    if sign not in (1, -1):
+        raise ValueError(f"sign must be 1 or -1, got {sign!r}")
+    a, b = _pair(t, v, first, second, length, step)
+    b = sign * b
+    if np.abs(a).max() < NO_PULSE_FLOOR or np.abs(b).max() < NO_PULSE_FLOOR:
+        raise ValueError("a window holds no pulse")
+    reach = int(round(60e-12 / step))
+    shifts = np.arange(-reach, reach + 1)
+    score = np.array([np.dot(a[max(0, -k):a.size - max(0, k)], b[max(0, k):b.size - max(0, -k)]) for k in shifts])
+    best = int(np.argmax(score))
+    if best in (0, shifts.size - 1):
+        raise ValueError("the pulses are more than 60 ps apart")
+    left, middle, right = score[best - 1:best + 2]
+    curve = left - 2 * middle + right
+    offset = 0.5 * (left - right) / curve if curve < 0 else 0.0
+    return float((shifts[best] + offset) * step)
+
+
+def sum_level_db(t, v, first, second, length, step=1e-12):
+    """Energy of the first pulse over that of the sum of both, in dB.
+
+    For a data-1 and a data-0 pulse the sum is the part common to both, so a
+    large figure means antipodal pulses.
+    """
+    a, b = _pair(t, v, first, second, length, step)
+    pulse_energy = float(np.dot(a, a))
+    if pulse_energy <= 0:
+        raise ValueError("the first window holds no pulse")
+    common = a + b
+    common_energy = float(np.dot(common, common))
+    if common_energy <= 0:
+        return math.inf
+    return 10 * math.log10(pulse_energy / common_energy)
+
+
 # polarity decision
 
 def template(t_up, v_up, t_down, v_down, t0_up, t0_down, length, step=1e-12):

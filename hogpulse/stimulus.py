@@ -5,6 +5,7 @@ FIRST_EDGE = 2e-9
 EDGE = 50e-12
 VALID = 1e-9
 IREF = 10e-6
+IDLE = 200e-9
 
 
 def prbs7(count, seed=0x5A):
@@ -24,7 +25,8 @@ def patterns():
     return {
         "prbs": prbs7(32),
         "burst": [1, 1, 0, 1, 0, 0],
-        "pair": [1, 0],
+        "stream": [1, 0, 1, 0],
+        "history": [1, 0, 1, 0, 1, 0, 1],
         "single": [1],
     }
 
@@ -33,18 +35,32 @@ def edges(count, first=FIRST_EDGE, slot=SLOT):
     return [first + k * slot for k in range(count)]
 
 
-def data_pwl(bits, vdd_name="vdd", first=FIRST_EDGE, slot=SLOT, valid=VALID, edge=EDGE):
+def pattern_edges(name):
+    """Clock edges of a pattern. 'history' stops the clock for IDLE before its last bit."""
+    count = len(patterns()[name])
+    if name == "history":
+        steady = edges(count - 1)
+        return steady + [steady[-1] + IDLE]
+    return edges(count)
+
+
+def data_pwl(bits, vdd_name="vdd", first=FIRST_EDGE, slot=SLOT, valid=VALID, edge=EDGE, centres=None):
     """PWL points for data that holds each bit only from `valid` before to `valid` after its clock edge.
 
     Outside those windows the line carries the opposite of the nearest bit, so a flip-flop that
-    samples early or late sends the wrong polarity instead of passing by luck.
+    samples early or late sends the wrong polarity instead of passing by luck. centres gives the
+    clock edges where they are not evenly spaced.
     """
     def level(bit):
         return "{%s}" % vdd_name if bit else "0"
 
+    if centres is None:
+        centres = edges(len(bits), first, slot)
+    if len(centres) != len(bits):
+        raise ValueError(f"{len(bits)} bits but {len(centres)} clock edges")
     points = [(0.0, level(1 - bits[0]))]
     for k, bit in enumerate(bits):
-        centre = first + k * slot
+        centre = centres[k]
         opening = centre - valid
         closing = centre + valid
         points.append((opening - edge, level(1 - bit)))

@@ -30,7 +30,7 @@ xgbr rsrc vss vss rppd w=0.5u l=1.07u $ 96 times the buffer's degeneration
 * reach that level within a few slots.
 xmidt vdd vmid vss rppd w=0.5u l=11.5u $ 6 kohm: 100 uA through the divider
 xmidb vmid vss vss rppd w=0.5u l=11.5u $ 6 kohm
-xmidc vmid vss cap_cmim w=82u l=82u $ 10 pF: 30 ns with the divider, a few mV of step per pulse
+xmidc vmid vss cap_cmim w=163u l=163u $ 40 pF: the tank current returns through it, 1 ohm at 4.1 GHz
 
 * decoupling
 xdsn vsn vss cap_cmim w=36u l=36u $ 2 pF

@@ -30,7 +30,7 @@ rshunt shunt_coil vss 5.58
 cshunt_hot rfout vss 40f
 
 * wire loads, estimated
-cw_tank tank vss 20f
+* The tank's own wiring is in the extracted bank and resistor.
 cw_drain drain vss 15f
 cw_kick_up kick_up_b vss 10f
 cw_kick_down kick_down vss 10f

@@ -47,14 +47,14 @@ xa11p ramp_a1 run vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
 xa11s ramp_a1 starve_bias tail_a1 vss sg13_lv_nmos w=1.5u l=0.5u  ; 30 uA, small gate for little charge per pulse
 xa11n tail_a1 run vss vss sg13_lv_nmos w=1u l=0.13u  ; switch, small drop at 30 uA
 xa11h tail_a1 run vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; holds the tail high between pulses
-xa11c ramp_a1 vss cap_cmim w=1u l=1u  ; 2 fF, trimmed back for the heavier sense_a2 load
+xa11c ramp_a1 vss cap_cmim w=2.2u l=2.2u  ; 7 fF: with the small starve devices, keeps the kick about 0.5 ns after the window is open
 xa12p late_a ramp_a1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; unit sense inverter
 xa12n late_a ramp_a1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xa21p ramp_a2 late_a vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
 xa21s ramp_a2 starve_bias tail_a2 vss sg13_lv_nmos w=1.5u l=0.5u  ; 30 uA
 xa21n tail_a2 late_a vss vss sg13_lv_nmos w=1u l=0.13u  ; switch, small drop at 30 uA
 xa21h tail_a2 late_a vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; holds the tail high between pulses
-xa21c ramp_a2 vss cap_cmim w=1.8u l=1.8u  ; 5 fF
+xa21c ramp_a2 vss cap_cmim w=2.7u l=2.7u  ; 11 fF
 xa22p sense_a2 ramp_a2 vdd vdd sg13_lv_pmos w=1.5u l=0.13u  ; sense inverter, also starts the spacing ramp
 xa22n sense_a2 ramp_a2 vss vss sg13_lv_nmos w=0.75u l=0.13u
 xa23p sense_a2_b sense_a2 vdd vdd sg13_lv_pmos w=3u l=0.13u  ; taper toward fire
@@ -85,7 +85,7 @@ xw3n end_1 sense_1 vss vss sg13_lv_nmos w=6u l=0.13u
 * kick spacing ramp
 xg1p ramp_s sense_a2 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; starts two stages ahead of fire to make up for its own taper
 xg1n ramp_s sense_a2 tail_s vss sg13_lv_nmos w=12u l=0.13u  ; wide, so the mirror and not the slow sense_a2 edge sets the ramp
-xg1s tail_s fast_bias vss vss sg13_lv_nmos w=6u l=0.3u ng=12  ; 12 x 0.5u fingers, 120 uA, puts the kicks 122 ps apart
+xg1s tail_s fast_bias vss vss sg13_lv_nmos w=5.5u l=0.3u ng=11  ; 11 x 0.5u fingers, 110 uA, puts the kicks about 115 ps apart
 xg2p late_s ramp_s vdd vdd sg13_lv_pmos w=1u l=0.13u  ; same taper as the fire driver, so both kicks start on alike edges
 xg2n late_s ramp_s vss vss sg13_lv_nmos w=0.5u l=0.13u
 xg3p late_s_b late_s vdd vdd sg13_lv_pmos w=3u l=0.13u

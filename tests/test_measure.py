@@ -11,8 +11,10 @@ from hogpulse.measure import (
     bits_right,
     decide_bits,
     energy_per_pulse,
+    lag,
     peak_to_peak,
     print_figures,
+    sum_level_db,
     template,
     template_sign,
     uniform,
@@ -410,3 +412,51 @@ def test_print_figures_rejects_nan():
     with pytest.raises(ValueError, match="pulse.high_ghz"):
         print_figures({"pulse.low_ghz": 3.2, "pulse.high_ghz": float("nan")}, file=out)
     assert out.getvalue() == ""
+
+
+# lag and common part between two pulses of one run
+
+def two_pulse_run(shift, second_polarity=-1, second_scale=1.0, common=0.0):
+    time = ngspice_like_time(22e-9, 2e-12, seed=11)
+    first = pulse(time - 2e-9) + common * feedthrough(time - 2e-9)
+    second = second_polarity * second_scale * pulse(time - 12e-9 - shift) + common * feedthrough(time - 12e-9 - shift)
+    return time, first + second
+
+
+@pytest.mark.parametrize("shift", [0.0, 3e-12, -7.5e-12, 20e-12])
+def test_lag_finds_known_shift(shift):
+    t, v = two_pulse_run(shift)
+    assert lag(t, v, 2e-9, 12e-9, 9e-9, sign=-1) == pytest.approx(shift, abs=0.3e-12)
+
+
+def test_lag_sign_matters():
+    t, v = two_pulse_run(0.0)
+    # without the inversion the best match is half a period away, beyond the search
+    with pytest.raises(ValueError):
+        lag(t, v, 2e-9, 12e-9, 9e-9, sign=1)
+
+
+def test_lag_is_antisymmetric():
+    t, v = two_pulse_run(5e-12, second_polarity=1)
+    assert lag(t, v, 2e-9, 12e-9, 9e-9) == pytest.approx(5e-12, abs=0.3e-12)
+    assert lag(t, v, 12e-9, 2e-9, 9e-9) == pytest.approx(-5e-12, abs=0.3e-12)
+
+
+def test_lag_rejects_empty_window():
+    t, v = two_pulse_run(0.0)
+    with pytest.raises(ValueError):
+        lag(t, v, 2e-9, 40e-9, 9e-9, sign=-1)
+
+
+def test_sum_level_of_unequal_pulses():
+    # a data-0 pulse 10 % smaller leaves a tenth of the pulse: 20 dB
+    t, v = two_pulse_run(0.0, second_scale=0.9)
+    assert sum_level_db(t, v, 2e-9, 12e-9, 9e-9) == pytest.approx(20.0, abs=0.1)
+    # the other order: the smaller pulse first, 0.1/0.9 of it left
+    assert sum_level_db(t, v, 12e-9, 2e-9, 9e-9) == pytest.approx(-20 * math.log10(0.1 / 0.9), abs=0.1)
+
+
+def test_sum_level_of_antipodal_pulses_is_infinite():
+    t = np.linspace(0, 22e-9, 11001)
+    v = pulse(t - 2e-9) - pulse(t - 12e-9)
+    assert sum_level_db(t, v, 2e-9, 12e-9, 9e-9) > 60

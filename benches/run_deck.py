@@ -1,0 +1,42 @@
+#!/usr/bin/env python3
+"""Runs a stream deck at its corner's trims: python3 benches/run_deck.py DECK [SCORE ARGS...].
+
+The deck includes trims.sp, which is written here from the trim table for SIGNOFF_CORNER, so every
+bench runs at the trims that the pulse bench checks. The score script then reads the raw files.
+"""
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+from hogpulse import trims  # noqa: E402
+
+
+def main():
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: run_deck.py DECK [SCORE ARGS...]")
+    deck = ROOT / sys.argv[1]
+    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
+    corner = os.environ["SIGNOFF_CORNER"]
+    code, width = trims.lookup(ROOT / "benches" / "trims.csv", corner)
+    (folder / "trims.sp").write_text(f"* trims of {corner} from benches/trims.csv\n" + trims.params(code, width))
+
+    title, _, body = deck.read_text().partition("\n")
+    header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
+    cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
+    run = folder / "run_deck.sp"
+    run.write_text("\n".join([title, header, cells, body.replace("$ROOT", str(ROOT))]))
+    with open(folder / "run_deck.log", "w") as out:
+        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"ngspice failed on {run} (exit {result.returncode}), see run_deck.log")
+    if len(sys.argv) > 2:
+        score = subprocess.run([sys.executable] + [str(ROOT / sys.argv[2])] + sys.argv[3:], cwd=ROOT)
+        if score.returncode != 0:
+            raise SystemExit(f"{sys.argv[2]} failed (exit {score.returncode})")
+
+
+if __name__ == "__main__":
+    main()
