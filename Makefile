@@ -25,16 +25,21 @@ test: pytest signoff
 pytest: setup
 	python3 -m pytest -q
 
+CONFIGS := hogpulse combiner tunable_resistor cap_bank
+
+# Every configuration must end SIGNOFF PASS or OPEN (every failure on the pending list).
 signoff: setup layout
 	@echo "== signoff/pending"; cat signoff/pending
-	signoff run signoff/hogpulse.toml | tee build/signoff.log
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "sign-off verdict is neither PASS nor OPEN" >&2; exit 1; }
+	@status=0; for config in $(CONFIGS); do \
+	    signoff run signoff/$$config.toml | tee build/signoff_$$config.log; \
+	    tail -n 1 build/signoff_$$config.log | grep -Eq '^SIGNOFF (PASS|OPEN)( |$$)' || { echo "$$config: sign-off verdict is neither PASS nor OPEN" >&2; status=1; }; \
+	done; exit $$status
 
 # drawn core, from IHP's PCells
-DRAWN := combiner tunable_resistor cap_bank
+DRAWN := tunable_resistor cap_bank
 layout: $(DRAWN:%=build/gds/%.gds)
 
-build/gds/%.gds: layout/draw.py layout/%.py
+build/gds/%.gds: layout/draw.py layout/%.py ip/%.sp
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd block=$* -rd out=$@ -r layout/draw.py
 
 # the pulse bench's whole-range trim search at every corner, into benches/trims.csv

@@ -15,12 +15,12 @@ bdata data_src 0 v = reference > 0.5 ? v(data_stream) : v(data_burst)
 .control
 set num_threads=1
 save v(rfout) v(xdut.kick_down) v(xdut.kick_up_b)
-tran 2p 62n 0 20p
+tran 2p 62n 0 100p
 write burst_stream.raw
 alterparam reference=1
 reset
 save v(rfout) v(xdut.kick_down) v(xdut.kick_up_b)
-tran 2p 42n 0 20p
+tran 2p 42n 0 100p
 write burst_reference.raw
 .endc
 .end

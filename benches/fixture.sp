@@ -3,6 +3,13 @@
 
 vdd vdd 0 {vdd}
 
+* each block's supply through its own ammeter
+vmeter_bias vdd vdd_bias 0
+vmeter_gen vdd vdd_gen 0
+vmeter_win vdd vdd_win 0
+vmeter_comb vdd vdd_comb 0
+vmeter_buf vdd vdd_buf 0
+
 * clock, 100 MHz, 50 ps edges, first rising edge at 2 ns (50% point)
 * clk_high is the high time between 50% points; the duty bench moves it with alterparam.
 * clk_count stops the clock after that many edges, and lone_edge, when set, adds one more edge there.
@@ -27,7 +34,7 @@ vcap1 cap1 0 {cap1*vdd}
 vcap0 cap0 0 {cap0*vdd}
 vwidth width 0 {width}
 
-xdut clk data iref amp1 amp0 cap3 cap2 cap1 cap0 width rfout vdd 0 hogpulse
+xdut clk data iref amp1 amp0 cap3 cap2 cap1 cap0 width rfout vdd_bias vdd_gen vdd_win vdd_comb vdd_buf 0 hogpulse_core
 
 * The data flip-flop and the window latch are bistable, and gmin stepping alone failed to find an
 * operating point in some runs at sf and in some mismatch samples. These give the state they hold

@@ -14,13 +14,13 @@ bdata data_src 0 v = reference > 0.5 ? v(data_stream) : v(data_prbs)
 
 .control
 set num_threads=1
-save v(rfout) v(vdd) v(iref) i(vdd) v(xdut.kick_down) v(xdut.kick_up_b)
-tran 2p 322n 0 20p
+save v(rfout) v(vdd) v(iref) i(vdd) v(xdut.kick_down) v(xdut.kick_up_b) i(vmeter_bias) i(vmeter_gen) i(vmeter_win) i(vmeter_comb) i(vmeter_buf)
+tran 2p 322n 0 100p
 write prbs_stream.raw
 alterparam reference=1
 reset
-save v(rfout) v(vdd) v(iref) i(vdd) v(xdut.kick_down) v(xdut.kick_up_b)
-tran 2p 42n 0 20p
+save v(rfout) v(vdd) v(iref) i(vdd) v(xdut.kick_down) v(xdut.kick_up_b) i(vmeter_bias) i(vmeter_gen) i(vmeter_win) i(vmeter_comb) i(vmeter_buf)
+tran 2p 42n 0 100p
 write prbs_reference.raw
 .endc
 .end

@@ -13,13 +13,13 @@ ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from hogpulse import measure, read_raw, stimulus, trims  # noqa: E402
 
-TRIMS = ROOT / "benches" / "trims.csv"
+TRIMS = pathlib.Path(os.environ.get("HOGPULSE_TRIMS", ROOT / "benches" / "trims.csv"))
 CENTRE_HZ = 4.1e9
 WIDE_BW_HZ = 1.5e9
 WIDTH_STEPS = 5
 PULSE_LENGTH = 9e-9
 LF_LIMIT_HZ = 1e9
-MAX_STEP = "20p"
+MAX_STEP = "100p"
 CODES = {"11": (1, 1), "10": (1, 0), "01": (0, 1)}
 
 # history pattern: steady data-1 and data-0 pulses, and the data-1 pulse after the idle gap

@@ -20,8 +20,9 @@ def main():
     deck = ROOT / sys.argv[1]
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     corner = os.environ["SIGNOFF_CORNER"]
-    code, width = trims.lookup(ROOT / "benches" / "trims.csv", corner)
-    (folder / "trims.sp").write_text(f"* trims of {corner} from benches/trims.csv\n" + trims.params(code, width))
+    table = pathlib.Path(os.environ.get("HOGPULSE_TRIMS", ROOT / "benches" / "trims.csv"))
+    code, width = trims.lookup(table, corner)
+    (folder / "trims.sp").write_text(f"* trims of {corner} from {table.name}\n" + trims.params(code, width))
 
     title, _, body = deck.read_text().partition("\n")
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()

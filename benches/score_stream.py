@@ -18,6 +18,9 @@ STREAMS = {
     "duty": ("burst", {"_high_2ns": "duty_short.raw", "_high_8ns": "duty_long.raw"}),
 }
 
+# blocks whose supply the fixture meters
+BLOCKS = ("bias", "gen", "win", "comb", "buf")
+
 # clk high time that each duty run must show, so a run left at the default duty cannot pass
 CLOCK_HIGH = {"_high_2ns": 2e-9, "_high_8ns": 8e-9}
 CLOCK_TOLERANCE = 0.1e-9
@@ -104,6 +107,12 @@ def main():
         p_iref = stream.get("v(iref)") * stimulus.IREF
         energy = measure.energy_per_pulse(t, stream.get("i(vdd)"), stream.get("v(vdd)"), start, stop, pulses, p_iref)
         figures["energy_pj"] = energy * 1e12
+
+        # each block's share; the meters carry current into the block, the reference pin feeds the bias
+        for block in BLOCKS:
+            extra = p_iref if block == "bias" else None
+            share = measure.energy_per_pulse(t, -stream.get(f"i(vmeter_{block})"), stream.get("v(vdd)"), start, stop, pulses, extra)
+            figures[f"energy_{block}_pj"] = share * 1e12
     measure.print_figures(figures)
 
 

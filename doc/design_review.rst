@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation on the specification and the plan alone, with nothing simulated. The first review found R1 to R9, and the plan was fixed for each of them before the first circuit. The second review found C1 to C3, which were taken into the first circuit. The table gives each failing case, its severity, the fix, and the run or test that now covers it. All runs named here are on the schematic.
+The plan was reviewed twice before design work, by hand calculation on the specification and the plan alone, with nothing simulated. The first review found R1 to R9, and the plan was fixed for each of them before the first circuit. The second review found C1 to C3, which were taken into the first circuit. The first circuit was then reviewed as netlists and waveforms, which found F1 to F7. The table gives each failing case, its severity, the fix, and the run or test that now covers it. Runs named for R1 to C3 are on the schematic; F1 to F7 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -72,3 +72,38 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - serious
      - Each slot is correlated with a data-1 minus data-0 reference pair from a separate run at the same settings, and the reference's own sign is fixed by its first half-cycle after the kick that passes 10 % of its peak. The port uses the same definition.
      - prbs and burst benches; pytest ``test_template_sign``, ``test_decide_bits_values`` and ``test_bits_right_*``
+   * - F1
+     - The kick delay depended on the pulse history. In a stream the first slots fired 43 to 58 ps early, a pulse after idle came 45 ps late against a steady one, and the benches' first-two-slot pairs showed a false lag between the polarities.
+     - blocking
+     - The starved stages take their gate voltage from a local, lightly decoupled diode in each timing block, their tails are driven high between pulses, and vmid is held by a 3 kohm divider (doc/failure_pulse_history.md). The benches measure steady pulses in a stream, and a first pulse after 200 ns of idle separately.
+     - pulse bench: own rows ``first_pulse_delay`` (within 3 ps), ``first_pulse_vpp`` (within 1 %), ``polarity_lag`` (within 5 ps) and ``polarity_sum`` (at least 20 dB), every corner
+   * - F2
+     - The stream and mismatch decks ran at fixed trims that the pulse bench no longer chose.
+     - serious
+     - ``benches/trims.csv`` holds each corner's capacitor code and width, written by ``make trims`` from the pulse bench's whole-range search. Every bench reads it through ``benches/run_deck.py`` or the pulse bench. In CI the pulse bench checks only the table's neighbours, which gives the search's choice because the centre falls with the code and the bandwidth rises with width.
+     - pulse bench: own row ``trim_table`` (0 when the table is the search's choice), every corner
+   * - F3
+     - The double kick's spacing ramp sets the excitation's frequency and is not trimmed, so the pulse centre moves far less with the capacitor code than the tank does, and the corner spread of the centre at one code is larger than the bank can trim.
+     - serious
+     - Not fixed: the bank was re-centred (tank coil 1.9 nH, wide setting aimed at 1.5 GHz, the tank wire load dropped because the bank and resistor are extracted). The excitation still does not follow the tank (doc/failure_kick_spacing.md).
+     - pulse bench: band rows and own row ``cap_code_margin``, every corner
+   * - F4
+     - The asymmetry spread of 4.8 % sigma was nearly the same at every code of a sample, so its source is shared by all codes.
+     - blocking
+     - The bench pairs were taken during the settling of F1, which moved the two pulses of a pair apart in time and width. After F1 the mismatch bench measures a steady pair. The per-block budget with mm_ok has not been run (see the README).
+     - mismatch bench, row ``asym``
+   * - F5
+     - Sample 29 of 30 and one pulse-bench run at sf lost their operating point.
+     - serious
+     - The testbench fixture gives .nodeset values for the two bistable latches (doc/failure_operating_point.md). rshunt stays in the sign-off options.
+     - every bench's operating point at every corner and sample
+   * - F6
+     - 23.4 pJ at tt against the plan's 18.3 pJ.
+     - serious
+     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. Not reduced: the stiffer vmid divider adds 1.2 pJ.
+     - prbs bench, row ``energy`` and figures ``energy_*_pj``
+   * - F7
+     - CI took 44 minutes and 300 core-minutes against an aim of 30 minutes and 150 core-minutes.
+     - serious
+     - Trapezoidal integration with trtol=1 and a 100 ps step limit, which keeps the step small only where the pulse rings (peak-to-peak within 0.1 % and band edges within 4 MHz of a 4 ps limit, scratch run at tt), shorter idle stretches, and a pulse bench that checks the table's trims instead of searching.
+     - the README's timing of the last whole CI run

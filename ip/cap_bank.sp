@@ -4,7 +4,7 @@
 * fixed part
 * The drawn bank puts about 40 fF of wiring on the tank, so the fixed part shrank from
 * 140 fF (10u x 9.2u) to keep the extracted capacitance of every code where it was.
-xfix tank vss cap_cmim w=4.7u l=4.7u   $ 34 fF: extracted bank 452 fF at code 0, 678 fF at code 15
+xfix tank vss cap_cmim w=4.7u l=4.7u  ; 34 fF: extracted bank 452 fF at code 0, 678 fF at code 15
 
 * switched units
 * Bit N is 2^N copies of one unit: a cap_cmim grounded through an NMOS switch, whose gate
@@ -15,9 +15,9 @@ xfix tank vss cap_cmim w=4.7u l=4.7u   $ 34 fF: extracted bank 452 fF at code 0,
 * bit 0
 * The switch's interleaved Metal1 fingers add about 15 fF from each drain to vss once drawn,
 * which shrinks the off-state step. The unit grew from 4u x 5.8u to 4u x 6.5u to win it back.
-xc0_1 tank d0 cap_cmim w=4u l=6.5u   $ 40 fF: 2% tank step once the off switch and its wiring are in series
-xm0_1 d0 g0_1 vss vss sg13_lv_nmos w=110u l=0.13u ng=22   $ 6 ohm, unit Q near 190: bank above 15 kohm at the top code
-xrg0_1 cap0 g0_1 vss rhigh w=0.5u l=40u   $ 120 kohm: gate time constant well above a period
+xc0_1 tank d0 cap_cmim w=4u l=6.5u  ; 40 fF: 2% tank step once the off switch and its wiring are in series
+xm0_1 d0 g0_1 vss vss sg13_lv_nmos w=110u l=0.13u ng=22  ; 6 ohm, unit Q near 190: bank above 15 kohm at the top code
+xrg0_1 cap0 g0_1 vss rhigh w=0.5u l=40u  ; 120 kohm: gate time constant well above a period
 
 * bit 1
 xc1_1 tank d1 cap_cmim w=4u l=6.5u
@@ -70,7 +70,7 @@ xrg3_8 cap3 g3_8 vss rhigh w=0.5u l=40u
 * drain pull-downs
 * One per bit, not one per unit. Each rhigh loads its swinging drain through its own distributed
 * capacitance, and fifteen of them took the code-0 bank from 94 to 40 kohm at 4.1 GHz.
-xrd0 d0 vss vss rhigh w=0.5u l=40u   $ 120 kohm: off drain held at 0 V
+xrd0 d0 vss vss rhigh w=0.5u l=40u  ; 120 kohm: off drain held at 0 V
 xrd1 d1 vss vss rhigh w=0.5u l=40u
 xrd2 d2 vss vss rhigh w=0.5u l=40u
 xrd3 d3 vss vss rhigh w=0.5u l=40u

@@ -24,25 +24,25 @@ xn_sel4 sel4 sel4_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 * its floating nodes with it. Both sides fire on every pulse, half a tank period apart.
 
 * unit 1, codes 01, 10, 11
-xpsrc1 p1 gp1 vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4  $ about 0.55 mA at vbp, long L for matching
+xpsrc1 p1 gp1 vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4  ; about 0.55 mA at vbp, long L for matching
 xpsw1 tank up_b1 p1 vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xnsw1 tank down1 n1 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xnsrc1 n1 gn1 vss vss sg13_lv_nmos w=17u l=0.5u ng=2  $ about 0.55 mA at vbn, matched to the push side in the tank
+xnsrc1 n1 gn1 vss vss sg13_lv_nmos w=17u l=0.5u ng=2  ; about 0.55 mA at vbn, matched to the push side in the tank
 xtgpn1 vbp sel1 gp1 vss sg13_lv_nmos w=1u l=0.13u
 xtgpp1 vbp sel1_b gp1 vdd sg13_lv_pmos w=1u l=0.13u
-xoffp1 gp1 sel1 vdd vdd sg13_lv_pmos w=1u l=0.13u  $ holds the source off when the unit is unused
+xoffp1 gp1 sel1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; holds the source off when the unit is unused
 xtgnn1 vbn sel1 gn1 vss sg13_lv_nmos w=1u l=0.13u
 xtgnp1 vbn sel1_b gn1 vdd sg13_lv_pmos w=1u l=0.13u
-xoffn1 gn1 sel1_b vss vss sg13_lv_nmos w=1u l=0.13u  $ holds the source off when the unit is unused
-xcp1 gp1 vdd cap_cmim w=15u l=15u  $ 0.34 pF keeps the switch edges off the bias
-xcn1 gn1 vss cap_cmim w=15u l=15u  $ 0.34 pF keeps the switch edges off the bias
-xup1_1p up1_m kick_up_b up1_s vdd sg13_lv_pmos w=6u l=0.13u  $ nor2, passes the push kick only when the unit is used
+xoffn1 gn1 sel1_b vss vss sg13_lv_nmos w=1u l=0.13u  ; holds the source off when the unit is unused
+xcp1 gp1 vdd cap_cmim w=15u l=15u  ; 0.34 pF keeps the switch edges off the bias
+xcn1 gn1 vss cap_cmim w=15u l=15u  ; 0.34 pF keeps the switch edges off the bias
+xup1_1p up1_m kick_up_b up1_s vdd sg13_lv_pmos w=6u l=0.13u  ; nor2, passes the push kick only when the unit is used
 xup1_2p up1_s sel1_b vdd vdd sg13_lv_pmos w=6u l=0.13u
 xup1_1n up1_m kick_up_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xup1_2n up1_m sel1_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xup1_3p up_b1 up1_m vdd vdd sg13_lv_pmos w=8u l=0.13u
 xup1_3n up_b1 up1_m vss vss sg13_lv_nmos w=4u l=0.13u
-xdn1_1n down1_m kick_down down1_s vss sg13_lv_nmos w=3u l=0.13u  $ nand2, passes the pull kick only when the unit is used
+xdn1_1n down1_m kick_down down1_s vss sg13_lv_nmos w=3u l=0.13u  ; nand2, passes the pull kick only when the unit is used
 xdn1_2n down1_s sel1 vss vss sg13_lv_nmos w=3u l=0.13u
 xdn1_1p down1_m kick_down vdd vdd sg13_lv_pmos w=3u l=0.13u
 xdn1_2p down1_m sel1 vdd vdd sg13_lv_pmos w=3u l=0.13u

@@ -5,3 +5,17 @@ With both sides firing on every pulse, the second kick must come half a tank per
 The ramps that should have set the spacing and the kick widths were not starved at all. Their switches were 2 um wide for currents of 56 uA (spacing) and 480 uA (widths), so the node under each switch sat 0.1 to 0.3 V above vss and pushed the 0.3 um mirror devices into triode. The switch, driven by a slow gate edge, then set the current, and the ramps spread with the process like plain gate delays.
 
 The ramp switches are now 12 um wide, so the mirror sets the current, and the spacing ramp carries about 120 uA. The spacing is 117 to 132 ps over the five corners. The kick widths still come mostly from the gates after each ramp (92 to 170 ps from ff_cold to ss_hot), so at ss_hot the kicks still overlap their spacing by 20 to 45 ps, and the capacitor code still lands at the ends of the bank at ss_hot and ff_cold.
+
+## Pulse centre against the capacitor code
+
+With the drawn bank and resistor in the transmitter, the whole-range trim search (`make trims`, pulse bench, tank coil 1.9 nH, extracted bank and resistor, schematic elsewhere) found these centres of a single code-11 pulse at width vdd:
+
+| Corner | Code 0 | Code 7 | Code 15 | Chosen code |
+|---|---|---|---|---|
+| tt | | 4.101 GHz | | 7 |
+| ss_hot | 4.093 GHz | 3.902 GHz | | 0 |
+| ff_cold | | 4.300 GHz | 4.115 GHz | 15 |
+
+The pulse centre moves by about 25 MHz per code step, while the tank's own resonance moves by about 38 MHz (the bank's trim range of 14 % over 15 steps, cap_bank bench, extracted). The rest is held back by the excitation, whose kick widths and spacing do not change with the code. At code 7 the centre spreads by 400 MHz from ss_hot to ff_cold, and the code's reach is about 370 MHz, so the search still lands on the ends of the bank at ss_hot and ff_cold.
+
+Two steps were taken this time, and neither fixes the cause. The tank coil went from 2.0 to 1.9 nH and the tank's estimated wire load was dropped (the drawn bank and resistor carry their own), which put tt on code 7 again after the extracted bank and resistor had pushed it to code 1. The wide setting now aims at a 1.5 GHz band rather than 1.6 GHz, which keeps each band edge about 50 MHz further inside the band. A cure needs the excitation to follow the tank, either by switching the spacing ramp's current with the bank's code or by taking the kick widths from the ramps instead of from the gates that follow them. That is a change of architecture and has not been reviewed or built.

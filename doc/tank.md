@@ -1,6 +1,6 @@
 # Shaping tank: capacitor bank and tunable resistor
 
-The pulse is shaped by a parallel LC tank that rings after each impulse, after the impulse-response technique of "A 16.3 pJ/pulse low-complexity and energy-efficient transmitter with adjustable pulse parameters" (section 2.3, equations 1 to 3). The 2.0 nH coil (Q 12 at 4.1 GHz) needs about 0.75 pF in all to ring at 4.1 GHz. Two blocks sit across the tank. The capacitor bank (`cap_bank`) centres the frequency from static trim pins. The tunable resistor (`tunable_resistor`) sets the loaded Q, and so the pulse width and bandwidth, from the analog `width` pin.
+The pulse is shaped by a parallel LC tank that rings after each impulse, after the impulse-response technique of "A 16.3 pJ/pulse low-complexity and energy-efficient transmitter with adjustable pulse parameters" (section 2.3, equations 1 to 3). The 1.9 nH coil (Q 12 at 4.1 GHz) needs about 0.79 pF in all to ring at 4.1 GHz. Two blocks sit across the tank. The capacitor bank (`cap_bank`) centres the frequency from static trim pins. The tunable resistor (`tunable_resistor`) sets the loaded Q, and so the pulse width and bandwidth, from the analog `width` pin.
 
 ## Capacitor bank
 
@@ -20,13 +20,15 @@ The switches set the trade between range and loss. A wide switch has a low on re
 
 Each switch drain has a 120 kohm pull-down so that an off node sits at 0 V and never floats. We did not bias the off drains to the tank (0.6 V) for more reverse bias, because a resistor from the tank loads it through its own distributed capacitance. A 220 kohm rhigh measured only 180 kohm at 4.1 GHz, and longer ones were worse, so four of them would have taken about 45 kohm of the loss budget. With the pull-down, the off drain swings about 0.1 V around 0 V at full tank swing. The narrow-setting kicks of both signs agree within 0.06% in peak-to-peak, so this small forward excursion does no visible harm.
 
+The drawn bank is built from one unit, a 40 fF cap_cmim with its 110 um switch and its own gate feed, repeated 1, 2, 4 and 8 times for cap0 to cap3 in a common-centroid array. The drawn switch's interleaved fingers add about 15 fF from each drain to vss, so the unit capacitor is a little larger than the first schematic's 36 fF and the fixed capacitor much smaller, which keeps the extracted bank within 1 % of the first schematic's capacitance at codes 0 and 15 (452 and 678 fF at tt, against 450 and 670 fF). The extracted bank gives a trim range of 14.2 % of 4.1 GHz at its worst corner (cap_bank bench, whole tank, extracted).
+
 | Device | Type | Size | Purpose |
 |--------|------|------|---------|
-| xfix | cap_cmim | 10u x 9.2u (140 fF) | Puts code 7 on 4.1 GHz at tt |
-| xc0 to xc3 | cap_cmim | 4u x 5.8u, 11.6u, 23.2u, 46.4u (36 to 284 fF) | Binary units |
-| xm0 to xm3 | sg13_lv_nmos | l=0.13u, w=110u ng=22, 220u ng=44, 440u ng=88, 880u ng=176 | Unit switches, 5 um fingers |
-| xrg0 to xrg3 | rhigh | w=0.5u l=40u (120 kohm) | Gate feeds |
-| xrd0 to xrd3 | rhigh | w=0.5u l=40u (120 kohm) | Drain pull-downs |
+| xfix | cap_cmim | 4.7u x 4.7u (about 34 fF) | Fixed part, small because the drawn wiring adds about 40 fF |
+| unit capacitors | cap_cmim | 4u x 6.5u (40 fF), 15 in all | Binary units of 1, 2, 4 and 8 |
+| unit switches | sg13_lv_nmos | l=0.13u, w=110u ng=22, 15 in all | Unit switches, 5 um fingers |
+| unit gate feeds | rhigh | w=0.5u l=40u (120 kohm), 15 in all | Gate feeds |
+| drain pull-downs | rhigh | w=0.5u l=40u (120 kohm), one a bit | Off drains held at 0 V |
 
 ## Tunable resistor
 
@@ -163,4 +165,4 @@ The pulse is a little smaller with more damping. At code 11 the wide pulse is 15
 - At ss_hot the bank drops below 12 kohm at codes 12 to 15 (10.3 kohm at code 15). Those codes are not used there. The pulse bench chooses code 5 (22.9 kohm) at ss_hot.
 - At ff_cold the high side of the range is 12.4% against code 8 on the testbench.
 - The kick swings the tank by about 0.2 V to 0.27 V, not 0.35 V, so the conductance spread is measured with the 0.35 V sine on the lone resistor copy.
-- No layout has been drawn. The 1.65 mm of switch width and the long rhigh feeds will add wiring capacitance and resistance that these figures do not include.
+- The bank and the resistor are drawn (layout/cap_bank.py, layout/tunable_resistor.py) and the transmitter simulates their extracted netlists. The figures in the sections above come from the first schematic and the hand bench, and were not repeated on the drawn blocks except where stated.
