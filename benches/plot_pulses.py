@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Plot the data-1 and data-0 pulses of a mismatch run folder, one panel per amplitude code."""
+"""Plot the steady data-1 and data-0 pulses of a mismatch run folder, one panel per amplitude code."""
 import pathlib
 import sys
 
@@ -17,7 +17,7 @@ LENGTH = 7e-9
 
 def main():
     folder, output = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
-    up_edge, down_edge = stimulus.edges(2)
+    up_edge, down_edge = stimulus.pattern_edges("stream")[2:4]
     figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
     for axis, code in zip(axes, ("11", "10", "01")):
         raw = read_raw(folder / f"mismatch_{code}.raw")
@@ -29,7 +29,7 @@ def main():
         axis.grid(True, alpha=0.3)
     axes[0].legend(loc="upper right")
     axes[-1].set_xlabel("time after the clock edge (ns)")
-    figure.suptitle("rfout into 50 ohm, schematic, tt")
+    figure.suptitle("steady pulses at rfout into 50 ohm, tt (bank and resistor extracted, schematic elsewhere)")
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)

@@ -9,6 +9,8 @@ import pathlib
 import subprocess
 import sys
 
+import numpy as np
+
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 from hogpulse import measure, read_raw, stimulus, trims  # noqa: E402
@@ -88,8 +90,6 @@ def pulse_figures(t, v, edge):
 
 def common_part_db(t, v, up_edge, down_edge):
     """Peak spectral density of (up + down)/2 below 1 GHz against the up pulse's peak, in dB."""
-    import numpy as np
-
     step = 1e-12
     tau = np.arange(0, PULSE_LENGTH, step)
     up = np.interp(up_edge + tau, t, v)

@@ -29,16 +29,19 @@ def search(config, corner):
     env = dict(os.environ, HOGPULSE_TRIM_SEARCH="1")
     command = ["signoff", "sim", config, "pulse", "--corner", corner, "--out", str(out)]
     with open(ROOT / "build" / "trims" / f"{corner}.log", "w") as log:
-        result = subprocess.run(command, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise RuntimeError(f"pulse bench search failed at {corner}, see build/trims/{corner}.log")
+        subprocess.run(command, cwd=ROOT, env=env, stdout=log, stderr=subprocess.STDOUT)
+    return chosen(out, corner)
+
+
+def chosen(out, corner):
+    """The trims that the bench printed; signoff sim also exits non-zero when a row misses."""
     figures = {}
     for line in (out / "spec" / "pulse" / corner / "command.log").read_text().splitlines():
         name, equals, value = line.partition(" = ")
         if equals:
             figures[name.strip()] = float(value)
     if "cap_code" not in figures or "width_v" not in figures:
-        raise RuntimeError(f"the pulse bench printed no trims at {corner}")
+        raise RuntimeError(f"the pulse bench printed no trims at {corner}, see build/trims/{corner}.log")
     return int(figures["cap_code"]), figures["width_v"]
 
 

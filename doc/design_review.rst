@@ -85,12 +85,12 @@ The plan was reviewed twice before design work, by hand calculation on the speci
    * - F3
      - The double kick's spacing ramp sets the excitation's frequency and is not trimmed, so the pulse centre moves far less with the capacitor code than the tank does, and the corner spread of the centre at one code is larger than the bank can trim.
      - serious
-     - Not fixed: the bank was re-centred (tank coil 1.9 nH, wide setting aimed at 1.5 GHz, the tank wire load dropped because the bank and resistor are extracted). The excitation still does not follow the tank (doc/failure_kick_spacing.md).
+     - Not fixed. The wide setting now aims at 1.5 GHz, which keeps the band edges further inside the band. A smaller tank coil re-centred tt but widened the narrow band at ss_hot and was undone (doc/failure_narrow_band.md). The excitation still does not follow the tank (doc/failure_kick_spacing.md), and that change of architecture has not been reviewed or built.
      - pulse bench: band rows and own row ``cap_code_margin``, every corner
    * - F4
      - The asymmetry spread of 4.8 % sigma was nearly the same at every code of a sample, so its source is shared by all codes.
      - blocking
-     - The bench pairs were taken during the settling of F1, which moved the two pulses of a pair apart in time and width. After F1 the mismatch bench measures a steady pair. The per-block budget with mm_ok has not been run (see the README).
+     - After F1 the mismatch bench measures a steady pair, but the spread stayed. The per-block budget (doc/mismatch_budget.md, 10 samples a block) puts almost all of it in the impulse generator's timing path: the ramp mirror's single 0.5u x 0.3u diode, the kick delay's starve diode and the width ramps. Not fixed yet.
      - mismatch bench, row ``asym``
    * - F5
      - Sample 29 of 30 and one pulse-bench run at sf lost their operating point.
@@ -100,7 +100,7 @@ The plan was reviewed twice before design work, by hand calculation on the speci
    * - F6
      - 23.4 pJ at tt against the plan's 18.3 pJ.
      - serious
-     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. Not reduced: the stiffer vmid divider adds 1.2 pJ.
+     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. Not reduced: the output buffer takes about three quarters, and a lower buffer current widened the narrow band at ss_hot (doc/failure_narrow_band.md). The stiffer vmid divider adds 0.6 pJ.
      - prbs bench, row ``energy`` and figures ``energy_*_pj``
    * - F7
      - CI took 44 minutes and 300 core-minutes against an aim of 30 minutes and 150 core-minutes.

@@ -18,7 +18,7 @@ xbpm vbp vsn vss vss sg13_lv_nmos w=13u l=1u  ; 65 uA
 xbpd vbp vbp vdd vdd sg13_lv_pmos w=4.5u l=0.5u  ; same length as the unit sources
 
 * buffer gate replica, one 96th of the buffer
-xgbm vgbuf vsp vdd vdd sg13_lv_pmos w=6.8u l=1u  ; 17 uA: about 2.2 mA in the buffer with the window open, for energy; the code-11 pulse loses about 4 % at ss_hot
+xgbm vgbuf vsp vdd vdd sg13_lv_pmos w=8.5u l=1u  ; 21 uA: about 2.7 mA in the buffer with the window open
 xgbc vgbuf vdd rdrain vss sg13_lv_nmos w=1.34u l=0.13u  ; replica of the open window cascode, 128u/96
 xgbd rdrain vgbuf rsrc vss sg13_lv_nmos w=0.67u l=0.13u  ; 64u/96
 xgbr rsrc vss vss rppd w=0.5u l=1.07u  ; 96 times the buffer's degeneration
@@ -26,8 +26,8 @@ xgbr rsrc vss vss rppd w=0.5u l=1.07u  ; 96 times the buffer's degeneration
 * mid-supply for the coil's cold end
 * Push and pull charge differ by up to a fifth over the corners, and that net charge flows through the
 * tank coil into vmid on every pulse. The divider is made stiff enough that a running stream moves vmid
-* by tens of mV instead of a few hundred, and its time constant is short enough that the benches' streams
-* reach that level within a few slots.
+* by tens of mV instead of a few hundred. Note that a stream takes about a microsecond to settle it,
+* longer than the benches run.
 xmidt vdd vmid vss rppd w=0.5u l=23u  ; 12 kohm: 50 uA through the divider
 xmidb vmid vss vss rppd w=0.5u l=23u  ; 12 kohm
 xmidc vmid vss cap_cmim w=163u l=163u  ; 40 pF: the tank current returns through it, 1 ohm at 4.1 GHz

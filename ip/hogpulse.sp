@@ -15,9 +15,9 @@ xbank tank cap3 cap2 cap1 cap0 vss cap_bank
 xres tank width vss tunable_resistor
 xbuf tank window vgbuf drain rfout vdd_buf vss output_buffer
 
-* tank coil, 1.9 nH, Q 12 at 4.1 GHz
-ltank tank tank_coil 1.9n
-rtank tank_coil vmid 4.08
+* tank coil, 2.0 nH, Q 12 at 4.1 GHz
+ltank tank tank_coil 2.0n
+rtank tank_coil vmid 4.29
 ctank_hot tank vss 30f
 ctank_cold vmid vss 30f
 
@@ -35,7 +35,7 @@ rshunt shunt_coil vss 5.58
 cshunt_hot rfout vss 40f
 
 * wire loads, estimated
-* The tank's own wiring is in the extracted bank and resistor.
+cw_tank tank vss 20f
 cw_drain drain vss 15f
 cw_kick_up kick_up_b vss 10f
 cw_kick_down kick_down vss 10f

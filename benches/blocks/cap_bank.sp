@@ -16,11 +16,12 @@ iiref 0 iref_src dc 10u
 riref iref_src iref 50
 xbias iref vsn vsp vbn vbp vgbuf vmid vdd vss bias
 
-* tank coil, 1.9 nH, Q 12 at 4.1 GHz
-ltank tank tank_coil 1.9n
-rtank tank_coil vmid 4.08
+* tank coil, 2.0 nH, Q 12 at 4.1 GHz, and the tank wire load
+ltank tank tank_coil 2.0n
+rtank tank_coil vmid 4.29
 ctank_hot tank vss 30f
 ctank_cold vmid vss 30f
+cw_tank tank vss 20f
 
 * trim code through 50 ohm
 vcap3 cap3_src 0 {vdd*bit3}

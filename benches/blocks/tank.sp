@@ -23,8 +23,8 @@ vmid vmid 0 {vdd/2}
 cmid vmid vss 40p
 
 * coil, Q 12 at 4.1 GHz
-lcoil tank coil 1.9n
-rcoil coil vmid 4.08
+lcoil tank coil 2n
+rcoil coil vmid 4.29
 cend1 tank vss 30f
 cend2 vmid vss 30f
 
@@ -57,7 +57,7 @@ xresp resp width vss tunable_resistor
 .control
 set num_threads=1
 let pi2 = 2*pi
-let lcoil = 1.9e-9
+let lcoil = 2e-9
 let ftarget = 4.1e9
 let codes = 16
 let f0s = vector(16)

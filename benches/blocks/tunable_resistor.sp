@@ -7,9 +7,9 @@ vss vss 0 0
 * mid rail, carrying the small signal
 vmid vmid vss dc {vdd/2} ac 1
 
-* tank coil, 1.9 nH, Q 12 at 4.1 GHz
-ltank tank coil 1.9n
-rtank coil vmid 4.08
+* tank coil, 2.0 nH, Q 12 at 4.1 GHz
+ltank tank coil 2.0n
+rtank coil vmid 4.29
 ctank_hot tank vss 30f
 ctank_cold vmid vss 30f
 

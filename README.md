@@ -31,7 +31,7 @@ hogpulse is a BPSK impulse-radio UWB transmitter IP for the 3.1 to 5.1 GHz band 
 | rfout | output | Into 50 ohm, through the pad's ESD pair and 80 fF. |
 | vdd, vss | supply | 1.08 to 1.32 V. |
 
-The tank coil (1.9 nH), the choke (3.4 nH) and the shunt coil at rfout (2.6 nH), each of Q 12 at 4.1 GHz, are lumped and sit outside the core. `hogpulse` ties every block's supply to vdd. Inside it, `hogpulse_core` brings the supplies of the bias, the impulse generator, the on/off control, the combiner and the output buffer out on pins of their own, so that a testbench can meter each block.
+The tank coil (2.0 nH), the choke (3.4 nH) and the shunt coil at rfout (2.6 nH), each of Q 12 at 4.1 GHz, are lumped and sit outside the core. `hogpulse` ties every block's supply to vdd. Inside it, `hogpulse_core` brings the supplies of the bias, the impulse generator, the on/off control, the combiner and the output buffer out on pins of their own, so that a testbench can meter each block.
 
 ## Results
 

@@ -8,7 +8,7 @@ The ramp switches are now 12 um wide, so the mirror sets the current, and the sp
 
 ## Pulse centre against the capacitor code
 
-With the drawn bank and resistor in the transmitter, the whole-range trim search (`make trims`, pulse bench, tank coil 1.9 nH, extracted bank and resistor, schematic elsewhere) found these centres of a single code-11 pulse at width vdd:
+With the drawn bank and resistor in the transmitter, the whole-range trim search (`make trims`, pulse bench, extracted bank and resistor, schematic elsewhere) with the tank coil briefly at 1.9 nH found these centres of a single code-11 pulse at width vdd:
 
 | Corner | Code 0 | Code 7 | Code 15 | Chosen code |
 |---|---|---|---|---|
@@ -16,6 +16,6 @@ With the drawn bank and resistor in the transmitter, the whole-range trim search
 | ss_hot | 4.093 GHz | 3.902 GHz | | 0 |
 | ff_cold | | 4.300 GHz | 4.115 GHz | 15 |
 
-The pulse centre moves by about 25 MHz per code step, while the tank's own resonance moves by about 38 MHz (the bank's trim range of 14 % over 15 steps, cap_bank bench, extracted). The rest is held back by the excitation, whose kick widths and spacing do not change with the code. At code 7 the centre spreads by 400 MHz from ss_hot to ff_cold, and the code's reach is about 370 MHz, so the search still lands on the ends of the bank at ss_hot and ff_cold.
+The pulse centre moves by about 25 MHz per code step, while the tank's own resonance moves by about 38 MHz (the bank's trim range of 14 % over 15 steps, cap_bank bench, extracted). The rest is held back by the excitation, whose kick widths and spacing do not change with the code. At code 7 the centre spreads by 400 MHz from ss_hot to ff_cold, and the code's reach is about 370 MHz, so the search lands on the ends of the bank at ss_hot and ff_cold whatever the tank's centre.
 
-Two steps were taken this time, and neither fixes the cause. The tank coil went from 2.0 to 1.9 nH and the tank's estimated wire load was dropped (the drawn bank and resistor carry their own), which put tt on code 7 again after the extracted bank and resistor had pushed it to code 1. The wide setting now aims at a 1.5 GHz band rather than 1.6 GHz, which keeps each band edge about 50 MHz further inside the band. A cure needs the excitation to follow the tank, either by switching the spacing ramp's current with the bank's code or by taking the kick widths from the ramps instead of from the gates that follow them. That is a change of architecture and has not been reviewed or built.
+Moving the tank does not help. The 1.9 nH coil put tt back on code 7, but it left the ends of the bank at ss_hot and ff_cold, and together with a lower buffer current it widened the narrow band at ss_hot past its limit (doc/failure_narrow_band.md), so the coil is back at 2.0 nH. The wide setting now aims at a 1.5 GHz band rather than 1.6 GHz, which keeps each band edge about 50 MHz further inside the band. A cure needs the excitation to follow the tank, either by switching the spacing ramp's current with the bank's code or by taking the kick widths from the ramps instead of from the gates that follow them. That is a change of architecture and has not been reviewed or built.

@@ -6,4 +6,4 @@ Two things stored the history. The starved stages of the kick delay and the clos
 
 The starved stages now take their gate voltage from a local diode in each block (20 uA in the impulse generator, 10 uA in the on/off control, each with about 100 fF), which settles within a nanosecond, and vsn feeds only the bias mirrors. The starve devices were cut from 6 and 2 um2 of gate to 0.75 and 0.5 um2, because their matching does not matter (they set the absolute delay, which both polarities share). A small PMOS drives each tail to vdd between pulses, so it starts every pulse from the same voltage. After the change the first pulse after 200 ns of idle lands within 0.2 ps (tt), 1.6 ps (ss_hot) and 0.1 ps (ff_cold) of a steady pulse, with peak-to-peak within 0.9 %, in the same probe runs.
 
-The tank coil returns each pulse's net charge into vmid. Push and pull charge differ by 12 % at tt and 20 % at ss_hot, so a stream pulled vmid down by about 1 mV per pulse at tt and 2 mV at ss_hot, towards a level more than 100 mV below vdd/2 after a few microseconds, which the benches never reached. The vmid divider now draws 100 uA (3 kohm) instead of 10 uA, with 10 pF instead of 40 pF, so a stream moves vmid by about 20 mV and settles within about 100 ns.
+The tank coil returns each pulse's net charge into vmid. Push and pull charge differ by 12 % at tt and 20 % at ss_hot, so a stream pulled vmid down by about 1 mV per pulse at tt and 2 mV at ss_hot, towards a level more than 100 mV below vdd/2 after a few microseconds, which the benches never reached. The vmid divider now draws 50 uA (6 kohm each way, 40 pF kept) instead of 10 uA, so a stream moves vmid by tens of mV instead of a few hundred and settles within a few hundred ns (doc/failure_vmid_return.md).

@@ -1,6 +1,6 @@
 # Shaping tank: capacitor bank and tunable resistor
 
-The pulse is shaped by a parallel LC tank that rings after each impulse, after the impulse-response technique of "A 16.3 pJ/pulse low-complexity and energy-efficient transmitter with adjustable pulse parameters" (section 2.3, equations 1 to 3). The 1.9 nH coil (Q 12 at 4.1 GHz) needs about 0.79 pF in all to ring at 4.1 GHz. Two blocks sit across the tank. The capacitor bank (`cap_bank`) centres the frequency from static trim pins. The tunable resistor (`tunable_resistor`) sets the loaded Q, and so the pulse width and bandwidth, from the analog `width` pin.
+The pulse is shaped by a parallel LC tank that rings after each impulse, after the impulse-response technique of "A 16.3 pJ/pulse low-complexity and energy-efficient transmitter with adjustable pulse parameters" (section 2.3, equations 1 to 3). The 2.0 nH coil (Q 12 at 4.1 GHz) needs about 0.75 pF in all to ring at 4.1 GHz. Two blocks sit across the tank. The capacitor bank (`cap_bank`) centres the frequency from static trim pins. The tunable resistor (`tunable_resistor`) sets the loaded Q, and so the pulse width and bandwidth, from the analog `width` pin.
 
 ## Capacitor bank
 
