@@ -20,7 +20,7 @@ write burst_stream.raw
 alterparam reference=1
 reset
 save v(rfout) v(xdut.kick_down) v(xdut.kick_up_b)
-tran 2p 42n 0 100p
+tran 2p 32n 0 100p
 write burst_reference.raw
 .endc
 .end

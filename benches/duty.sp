@@ -15,7 +15,7 @@ bdata data_src 0 v = reference > 0.5 ? v(data_stream) : v(data_burst)
 .control
 set num_threads=1
 save v(rfout) v(xdut.kick_down) v(xdut.kick_up_b)
-tran 2p 42n 0 100p
+tran 2p 32n 0 100p
 write duty_reference.raw
 alterparam reference=0
 alterparam clk_high=2n

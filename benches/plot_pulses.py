@@ -17,7 +17,7 @@ LENGTH = 7e-9
 
 def main():
     folder, output = pathlib.Path(sys.argv[1]), pathlib.Path(sys.argv[2])
-    up_edge, down_edge = stimulus.pattern_edges("stream")[2:4]
+    up_edge, down_edge = [stimulus.pattern_edges("stream")[slot] for slot in stimulus.STEADY_SLOTS]
     figure, axes = plt.subplots(3, 1, figsize=(7, 6), sharex=True)
     for axis, code in zip(axes, ("11", "10", "01")):
         raw = read_raw(folder / f"mismatch_{code}.raw")

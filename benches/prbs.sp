@@ -20,7 +20,7 @@ write prbs_stream.raw
 alterparam reference=1
 reset
 save v(rfout) v(vdd) v(iref) i(vdd) v(xdut.kick_down) v(xdut.kick_up_b) i(vmeter_bias) i(vmeter_gen) i(vmeter_win) i(vmeter_comb) i(vmeter_buf)
-tran 2p 42n 0 100p
+tran 2p 32n 0 100p
 write prbs_reference.raw
 .endc
 .end

@@ -24,9 +24,13 @@ LF_LIMIT_HZ = 1e9
 MAX_STEP = "100p"
 CODES = {"11": (1, 1), "10": (1, 0), "01": (0, 1)}
 
-# history pattern: steady data-1 and data-0 pulses, and the data-1 pulse after the idle gap
-EDGES = stimulus.pattern_edges("history")
-STEADY_UP, STEADY_DOWN, FIRST_UP = EDGES[4], EDGES[5], EDGES[6]
+# steady data-1 and data-0 pulses, and in the history pattern the data-1 pulse after the idle gap
+HISTORY = stimulus.pattern_edges("history")
+STEADY = {
+    "history": (HISTORY[4], HISTORY[5]),
+    "stream": tuple(stimulus.pattern_edges("stream")[slot] for slot in stimulus.STEADY_SLOTS),
+}
+FIRST_UP = HISTORY[6]
 
 
 class Bench:
@@ -182,25 +186,27 @@ def main():
     stale = int(cap != table_cap or abs(width - table_width) > 1e-3)
     figures = {"cap_code": cap, "width_v": width, "trim_stale": stale}
 
-    # every amplitude code at the table's trims, wide and narrow
+    # every amplitude code at the table's trims, wide and narrow; the idle gap at the top code only
     wide, narrow = {}, {}
     for name, amp in CODES.items():
-        t, v = bench.simulate(f"wide{name}", amp, table_cap, table_width)
-        up, down = pulse_figures(t, v, STEADY_UP), pulse_figures(t, v, STEADY_DOWN)
-        first = pulse_figures(t, v, FIRST_UP)
+        pattern = "history" if name == "11" else "stream"
+        steady_up, steady_down = STEADY[pattern]
+        t, v = bench.simulate(f"wide{name}", amp, table_cap, table_width, pattern)
+        up, down = pulse_figures(t, v, steady_up), pulse_figures(t, v, steady_down)
         wide[name] = (up, down)
         figures[f"vpp_{name}_mv"] = (up["vpp"] + down["vpp"]) / 2 * 1e3
         figures[f"asym_{name}_pct"] = measure.asymmetry_pct(up["vpp"], down["vpp"])
         figures[f"bw_wide_{name}_ghz"] = min(up["bw"], down["bw"]) / 1e9
-        figures[f"lf_common_{name}_db"] = common_part_db(t, v, STEADY_UP, STEADY_DOWN)
-        figures[f"lag_{name}_ps"] = measure.lag(t, v, STEADY_UP, STEADY_DOWN, PULSE_LENGTH, sign=-1) * 1e12
-        figures[f"sum_{name}_db"] = measure.sum_level_db(t, v, STEADY_UP, STEADY_DOWN, PULSE_LENGTH)
-        figures[f"first_delay_{name}_ps"] = measure.lag(t, v, STEADY_UP, FIRST_UP, PULSE_LENGTH) * 1e12
-        figures[f"first_vpp_{name}_pct"] = 100 * (first["vpp"] / up["vpp"] - 1)
+        figures[f"lf_common_{name}_db"] = common_part_db(t, v, steady_up, steady_down)
+        figures[f"lag_{name}_ps"] = measure.lag(t, v, steady_up, steady_down, PULSE_LENGTH, sign=-1) * 1e12
+        figures[f"sum_{name}_db"] = measure.sum_level_db(t, v, steady_up, steady_down, PULSE_LENGTH)
+        if pattern == "history":
+            first = pulse_figures(t, v, FIRST_UP)
+            figures["first_delay_ps"] = measure.lag(t, v, steady_up, FIRST_UP, PULSE_LENGTH) * 1e12
+            figures["first_vpp_pct"] = 100 * (first["vpp"] / up["vpp"] - 1)
 
         t, v = bench.simulate(f"narrow{name}", amp, table_cap, 0.0, "stream")
-        stream = stimulus.pattern_edges("stream")
-        narrow[name] = (pulse_figures(t, v, stream[2]), pulse_figures(t, v, stream[3]))
+        narrow[name] = tuple(pulse_figures(t, v, edge) for edge in STEADY["stream"])
         figures[f"bw_narrow_{name}_ghz"] = max(p["bw"] for p in narrow[name]) / 1e9
 
     pulses = [p for pair in wide.values() for p in pair]
@@ -209,8 +215,7 @@ def main():
     figures["bw_wide_ghz"] = min(p["bw"] for p in pulses) / 1e9
     figures["bw_narrow_ghz"] = max(p["bw"] for pair in narrow.values() for p in pair) / 1e9
     figures["vpp_mv"] = min(p["vpp"] for p in wide["11"]) * 1e3
-    for name in ("asym", "lag", "first_delay", "first_vpp"):
-        unit = "ps" if name in ("lag", "first_delay") else "pct"
+    for name, unit in (("asym", "pct"), ("lag", "ps")):
         figures[f"{name}_{unit}"] = measure.worst_signed({code: figures[f"{name}_{code}_{unit}"] for code in CODES})[1]
     figures["sum_db"] = min(figures[f"sum_{code}_db"] for code in CODES)
     figures["lf_common_db"] = min(figures[f"lf_common_{code}_db"] for code in CODES)

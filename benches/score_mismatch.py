@@ -12,7 +12,7 @@ PULSE_LENGTH = 9e-9
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
-    up_edge, down_edge = stimulus.pattern_edges("stream")[2:4]
+    up_edge, down_edge = [stimulus.pattern_edges("stream")[slot] for slot in stimulus.STEADY_SLOTS]
     figures = {}
     for code in ("11", "10", "01"):
         raw = read_raw(folder / f"mismatch_{code}.raw")

@@ -64,7 +64,7 @@ def main():
     pair = read_raw(folder / f"{name}_reference.raw")
     bits = stimulus.patterns()[pattern]
     edges = stimulus.edges(len(bits))
-    pair_edges = stimulus.pattern_edges("stream")[2:4]
+    pair_edges = [stimulus.pattern_edges("stream")[slot] for slot in stimulus.STEADY_SLOTS]
 
     t_pair = pair.get("time")
     v_pair = pair.get("v(rfout)")

@@ -25,7 +25,7 @@ def patterns():
     return {
         "prbs": prbs7(32),
         "burst": [1, 1, 0, 1, 0, 0],
-        "stream": [1, 0, 1, 0],
+        "stream": [0, 1, 0],
         "history": [1, 0, 1, 0, 1, 0, 1],
         "single": [1],
     }
@@ -33,6 +33,10 @@ def patterns():
 
 def edges(count, first=FIRST_EDGE, slot=SLOT):
     return [first + k * slot for k in range(count)]
+
+
+# slots of the steady data-1 and data-0 pulse in the 'stream' pattern
+STEADY_SLOTS = (1, 2)
 
 
 def pattern_edges(name):
