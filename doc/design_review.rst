@@ -106,4 +106,4 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - CI took 44 minutes and 300 core-minutes against an aim of 30 minutes and 150 core-minutes.
      - serious
      - Trapezoidal integration with trtol=1 and a 100 ps step limit, which keeps the step small only where the pulse rings (peak-to-peak within 0.1 % and band edges within 4 MHz of a 4 ps limit, scratch run at tt), shorter idle stretches, and a pulse bench that checks the table's trims instead of searching.
-     - the README's timing of the last whole CI run
+     - the README's timing of the last whole CI run (190 core-minutes, still over 150)

@@ -35,71 +35,99 @@ The tank coil (2.0 nH), the choke (3.4 nH) and the shunt coil at rfout (2.6 nH),
 
 ## Results
 
-All figures come from the schematic, with estimated wire loads and no layout, in the run `signoff run signoff/hogpulse.toml` of this revision (build/signoff/hogpulse/spec/table.md). The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ff_cold (1.32 V, -40 C), sf and fs (1.2 V, 27 C). Rows that are not met are listed in signoff/pending with their reasons.
+The figures below come from the whole CI run of this revision (commit 37c1cf2, `.ci/run` on a clean clone with an empty HOME on an 8-core machine: 28.6 minutes of wall time and 190 core-minutes, over the 150 core-minutes that a 2-core machine allows within CI's 120 minutes; the mismatch bench's 30 samples take about 40 % of it), read from its bench logs and build/signoff/hogpulse/spec/table.md. The cap_bank and tunable_resistor are simulated as their extracted netlists (capacitance only) and every other block as its schematic with estimated wire loads, so every figure is from the schematic with an extracted bank and resistor. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), sf and fs (1.2 V, 27 C). Rows that are not met are listed in signoff/pending with their reasons.
 
-The pulse bench trims each corner on its own (capacitor code for a centre nearest 4.1 GHz, then width for a 1.6 GHz band) and measures every amplitude code at that width and at width 0 V. Band edges are the worst over the codes and both polarities.
+Every bench runs at the trims in benches/trims.csv, which `make trims` writes from the pulse bench's whole-range search (capacitor code for a centre nearest 4.1 GHz, then width for a 1.5 GHz band). Steady pulses are pulses in a running 100 Mpulse/s stream. Band edges are the worst over the codes and both polarities.
 
 | Figure (pulse bench) | Unit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| Capacitor code |  | 4 | 0 | 15 | 5 | 3 |
-| Width setting | V | 0.79 | 0.84 | 0.78 | 0.86 | 0.71 |
-| Lower -10 dB edge, wide | GHz | 3.23 | 3.13 | 3.21 | 3.23 | 3.23 |
-| Upper -10 dB edge, wide | GHz | 4.96 | 4.88 | 4.93 | 4.96 | 4.97 |
-| Bandwidth, wide, worst code | GHz | 1.57 | 1.59 | 1.56 | 1.57 | 1.58 |
-| Bandwidth, narrow, worst code | GHz | 1.19 | 1.24 | 1.05 | 1.14 | 1.22 |
-| Peak-to-peak, code 11 | mV | 425 | 284 | 464 | 399 | 445 |
-| Asymmetry, code 11 | % | -1.8 | -1.9 | -4.3 | -2.3 | -1.6 |
-| Asymmetry, code 10 | % | -1.8 | -0.7 | -4.7 | -2.1 | -1.7 |
-| Asymmetry, code 01 | % | -2.0 | -0.4 | -4.8 | -2.2 | -1.6 |
-| Common part under the peak below 1 GHz, worst code | dB | 46 | 46 | 46 | 46 | 47 |
+| Capacitor code |  | 3 | 0 | 11 | 4 | 2 |
+| Width setting | V | 0.713 | 0.743 | 0.660 | 0.750 | 0.600 |
+| Lower -10 dB edge, wide | GHz | 3.25 | 3.14 | 3.26 | 3.25 | 3.28 |
+| Upper -10 dB edge, wide | GHz | 4.89 | 4.80 | 4.84 | 4.89 | 4.90 |
+| Bandwidth, wide, worst code | GHz | 1.51 | 1.51 | 1.46 | 1.49 | 1.46 |
+| Bandwidth, narrow, worst code | GHz | 1.19 | 1.24 | 1.08 | 1.16 | 1.21 |
+| Peak-to-peak, code 11 | mV | 443 | 302 | 519 | 418 | 468 |
+| Asymmetry, code 11 | % | -2.4 | -0.3 | -2.3 | -2.6 | -2.4 |
+| Asymmetry, code 10 | % | -2.6 | +0.4 | -2.6 | -2.6 | -2.5 |
+| Asymmetry, code 01 | % | -2.8 | +0.7 | -2.7 | -2.9 | -2.7 |
+| Lag of data 0 (inverted) behind data 1, worst code | ps | +0.8 | -0.2 | +2.3 | +1.2 | +0.9 |
+| Sum of data 1 and data 0 under the pulse, worst code | dB | 18.4 | 20.0 | 17.2 | 18.9 | 17.6 |
+| First pulse after 200 ns idle, delay, code 11 | ps | -0.0 | +3.2 | -0.1 | +0.1 | +0.0 |
+| First pulse after 200 ns idle, peak-to-peak, code 11 | % | +0.3 | -0.2 | -0.0 | +0.2 | +0.5 |
+| Common part under the peak below 1 GHz, worst code | dB | 47 | 47 | 46 | 46 | 48 |
 
-The low-frequency estimate (`lf_common_db` from the pulse bench) is how far the part common to a data-1 and a data-0 pulse (their sum) lies under the pulse's peak spectral density below 1 GHz. It stands in for the model's PSD row until the model exists, and is reported here, not bound.
+The low-frequency estimate (`lf_common_db`) is how far the part common to a data-1 and a data-0 pulse lies under the pulse's peak spectral density below 1 GHz. It stands in for the model's PSD row until the model exists, and is reported, not bound.
 
 | Row | Limit | Result | Bench and corners |
 |---|---|---|---|
-| Bits right, 32 PRBS7 bits at 100 Mpulse/s | 32 | 32 | prbs, tt |
-| Energy per pulse, bias and reference included | at most 25 pJ | 23.4 pJ | prbs, tt |
+| Bits right, 32 PRBS7 bits at 100 Mpulse/s | 32 | 32, weakest slot's correlation with the reference pair 0.96 | prbs, tt |
+| Energy per pulse, bias and reference included | at most 25 pJ | 23.9 pJ | prbs, tt |
 | Bits right, burst 110100 | 6 | 6 at every corner | burst, all five |
 | Bits right with clk high for 2 ns and for 8 ns | 6 | 6 at every corner | duty, all five |
-| Worst pulse's peak-to-peak against its reference, clk high 2 ns and 8 ns | within 10 % | -2.3 % worst (ss_hot) | duty, all five |
-| Asymmetry, mean and 3 sigma over fixed-seed samples | within 6 % | mean -2.4 %, sigma 4.8 %, so -16.8 to +12.0 % over 29 samples; sample 29 lost its operating point (not met, pending) | mismatch, tt |
-| Capacitor code at least one step from either end (project row) | 1 to 14 | 0 at ss_hot, 15 at ff_cold (not met, pending) | pulse, all five |
+| Worst pulse's peak-to-peak against its reference, clk high 2 ns and 8 ns | within 10 % | -2.3 % worst | duty, all five |
+| Asymmetry, mean and 3 sigma over 30 fixed-seed samples | within 6 % | mean -2.3 %, sigma 2.8 %, so -10.7 to +6.1 % (not met, pending) | mismatch, tt |
+| Planted circuit fault caught | caught | caught by the burst row | faults, every corner |
 | Random-data PSD below 1 GHz, model agreement | | not built (the model comes later) | |
 
-The mismatch, prbs, burst and duty decks run with fixed trims of capacitor code 1 and width 0.71 V, which the pulse bench chose at tt in the run before the last change to the kick generator. It now picks code 4 and 0.79 V at tt.
+Energy per pulse at tt, by block (prbs bench, each block's supply metered by the testbench):
+
+| Block | Energy (pJ) |
+|---|---|
+| output buffer and choke | 17.8 |
+| bias (with the reference pin) | 2.6 |
+| impulse generator | 2.0 |
+| combiner | 0.9 |
+| on/off control | 0.7 |
+| total | 23.9 |
+
+The drawn blocks (signoff/cap_bank.toml and signoff/tunable_resistor.toml, extracted, tt, ss_hot and ff_cold) are DRC clean and match in LVS. The bank's trim range is at least 14.2 % of 4.1 GHz (limit 12 %) on 15,822 um2, and the resistor's width range at least 198 (limit 20) on 1,333 um2. The combiner is not drawn yet.
 
 ## Known gaps
 
-- The asymmetry row is not met. The nominal asymmetry is small (-1.6 to -4.8 % over the corners), but the kick generator's ramps and drivers spread it to a sigma of 4.8 % over the samples. Before the last change to the kick spacing the sigma was 1.4 % (28 samples, with the earlier trims of code 7 and width 1.2 V), so the ramp mirrors and switches are the first place to look.
-- The kick widths still follow the process (92 ps at ff_cold to 170 ps at ss_hot), so the pulse centre moves and the capacitor code runs to the ends of the bank at ss_hot and ff_cold. The lower band edge at ss_hot is 3.13 GHz, close to the 3.1 GHz limit.
-- In the prbs run every slot is decided right, but the correlation of a slot with the reference pair is only about 0.5, so the pulses of a stream differ in shape or timing from the reference pair's.
-- One mismatch sample in 30 loses its operating point (doc/failure_operating_point.md).
-- Nothing has been drawn or extracted yet, and the real-number model does not exist yet.
+- The asymmetry row is not met. The per-block budget (doc/mismatch_budget.md) puts almost all of the spread in the impulse generator's timing path (the ramp mirror's single small diode, the kick delay's starve diode and the width ramps), not in the combiner. Those devices have not been grown yet.
+- The capacitor code lands on the ends of the bank at ss_hot and ff_cold. The pulse centre moves about 25 MHz per code, while the corners spread it by about 400 MHz, because the kick widths and spacing do not follow the tank (doc/failure_kick_spacing.md). The fix is a change of architecture that has not been reviewed or built.
+- The sum of a steady data-1 and data-0 pulse lies 17 to 20 dB under the pulse against our own 20 dB, and the first pulse after 200 ns of idle lands 3.2 ps from a steady one at ss_hot against 3 ps. Both rows are listed in signoff/pending.
+- The energy is not down to the 20 pJ we aim for. The output buffer takes about three quarters of it, and the one attempt to lower its current widened the narrow band at ss_hot (doc/failure_narrow_band.md).
+- The combiner is not drawn. A first drawing passed DRC and LVS but lost the push kick in the whole transmitter, and its locked row would miss on the bias mirrors' mismatch in any case (doc/failure_combiner_gate_wiring.md, doc/failure_combiner_push_pull_spread.md).
+- The crossings of the specification's ranges (ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, and transistors against the opposite passives) have not been run. `benches/search_trims.py CONFIG TABLE` and the environment variable HOGPULSE_TRIMS let the benches run at other corners, but no configuration for the crossings exists yet.
+- A stream settles vmid over about a microsecond, longer than any bench runs, so the steady pulses of the benches see vmid part of the way to its settled level.
+- CI takes 190 core-minutes against the 150 that a 2-core machine allows. The 30 mismatch samples (three 32 ns runs each) and the pulse bench are the largest parts.
+- The real-number model, its rows and its planted fault do not exist yet.
 
 ## Set-up and use
 
-The project needs ngspice and the sign-off tool `signoff` on PATH, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). On a fresh machine:
+The project needs ngspice, KLayout, Magic and Netgen, the sign-off tool `signoff` on PATH, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). On a fresh machine:
 
-    make setup pulses     # one data-1 and one data-0 pulse per code at tt, plotted to doc/pulses_tt.png
-    make test             # pytest, then signoff run signoff/hogpulse.toml
+    make setup pulses     # the main job: one data-1 and one data-0 pulse per code at tt, plotted to doc/pulses_tt.png
+    make test             # pytest, then signoff run on every configuration in signoff/
 
-`signoff` is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. The test command also accepts SIGNOFF OPEN, which means that every failure is on the pending list, and it prints that list first.
+`signoff` is the project's sign-off tool and the project depends on it. Only a last line of SIGNOFF PASS is signed off. The test command also accepts SIGNOFF OPEN, which means that every failure is on the pending list, and it prints that list first. `make test` runs `signoff run` on signoff/hogpulse.toml (the whole transmitter, kind models), signoff/cap_bank.toml, signoff/tunable_resistor.toml and signoff/combiner.toml (the drawn blocks, kind analog), and fails when any of them ends other than PASS or OPEN. `.ci/run` runs both commands.
+
+Other targets: `make layout` draws the cap_bank and tunable_resistor GDS into build/gds from IHP's PCells (layout/draw.py and one module a block), and `make trims` runs the pulse bench's whole-range trim search at every corner and writes benches/trims.csv. Rerun `make trims` after any change that moves the pulse centre or bandwidth; the pulse bench's own row `trim_table` fails in CI when the table is stale.
+
+The raw-file reader in hogpulse/rawfile.py is our own because it has to refuse damaged files. At review, spicelib 1.6.4 read 7 of the 13 bad raw files in tests/cases without an error (backwards time, a wrong point count, extra data, NaN, inf, a cut plot and an empty file). That comparison was not repeated here.
 
 ## Benches
 
 | Bench | Kind | What it prints |
 |---|---|---|
-| pulse | command (benches/pulse.py) | Per corner: the cap code nearest 4.1 GHz, the width for a 1.6 GHz band, then per amplitude code the band edges, wide and narrow bandwidths, peak-to-peak, signed asymmetry and the low-frequency estimate |
-| mismatch | deck | Per sample: peak-to-peak of a data-1 and a data-0 pulse at each code, and the worst code's signed asymmetry |
-| prbs | deck | 32 PRBS7 bits at 100 Mpulse/s at tt: bits right and energy per pulse |
+| pulse | command (benches/pulse.py) | Per corner: the trims that the search would choose (from the table's neighbours), `trim_stale`, then per amplitude code at the table's trims the band edges, wide and narrow bandwidths, peak-to-peak, asymmetry, polarity lag, the sum level of a data-1 and data-0 pair, and the first pulse after 200 ns of idle against a steady one |
+| mismatch | deck (benches/mismatch.sp) | Per sample: peak-to-peak of a steady data-1 and data-0 pulse at each code, and the worst code's signed asymmetry |
+| prbs | deck | 32 PRBS7 bits at 100 Mpulse/s at tt: bits right, the weakest slot's correlation with the reference pair, energy per pulse and each block's share |
 | burst | deck | 110100 at every corner: bits right |
 | duty | deck | 110100 with clk high for 2 ns and for 8 ns: bits right and the worst pulse's peak-to-peak against its reference |
+| bank, resistor, kicks | decks (benches/blocks/) | The drawn blocks' own rows: the tank's trim range, the resistor's width range, and the combiner's push and pull kick charge |
 
-A slot's bit is decided by correlating it with a data-1 minus data-0 reference pair from a separate run at the same settings. The reference's own sign is fixed by its first half-cycle after the kick, and every slot must also reach half the median peak-to-peak of its run. Bench data is valid only from 1 ns before to 1 ns after each clock edge and carries the opposite bit outside that window, so a transmitter that samples data late sends the wrong polarity.
+The stream decks run through benches/run_deck.py, which writes the corner's trims from benches/trims.csv into the run folder before ngspice starts. Steady pulses are the third and fourth of a 1010 stream (or the fifth and sixth of the pulse bench's 101010 stream). A slot's bit is decided by correlating it with the steady data-1 minus data-0 pair of a separate run at the same settings. The reference's own sign is fixed by its first half-cycle after the kick, and every slot must also reach half the median peak-to-peak of its run. Bench data is valid only from 1 ns before to 1 ns after each clock edge and carries the opposite bit outside that window, so a transmitter that samples data late sends the wrong polarity. Every simulation uses trapezoidal integration with trtol=1 and a 100 ps step limit, which gave the same peak-to-peak within 0.1 % and band edges within 4 MHz as a 4 ps limit (scratch run at tt, schematic).
+
+The planted faults are a master latch clocked on the slave's phase (tests/faults/circuit_master_phase.patch, caught by the burst row `function`) and a gate-feed via of the bank placed without its row mirror (tests/faults/layout_bank_gate.patch, caught by LVS in signoff/cap_bank.toml).
 
 ## Documents
 
-- doc/pulses_tt.png: one data-1 and one data-0 pulse at each amplitude code at tt, from `make pulses` (mismatch deck, nominal sample, code 1, width 0.71 V, schematic), with asymmetries of -1.4, -1.2 and -1.4 % at codes 11, 10 and 01
+- doc/pulses_tt.png: one data-1 and one data-0 pulse at each amplitude code at tt, from `make pulses`. The committed picture was made on the first circuit and has not been made again for this revision.
+- doc/layout_cap_bank.png, doc/layout_tunable_resistor.png: the drawn blocks
 - doc/design_review.rst: the review findings and the runs that cover them
 - doc/tank.md: the capacitor bank and the tunable resistor
+- doc/mismatch_budget.md: the asymmetry spread by block
 - doc/failure_*.md: design failures met on the way, with cause and fix
