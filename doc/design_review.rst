@@ -76,7 +76,7 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - The kick delay depended on the pulse history. In a stream the first slots fired 43 to 58 ps early, a pulse after idle came 45 ps late against a steady one, and the benches' first-two-slot pairs showed a false lag between the polarities.
      - blocking
      - The starved stages take their gate voltage from a local, lightly decoupled diode in each timing block, their tails are driven high between pulses, and vmid is held by a 3 kohm divider (doc/failure_pulse_history.md). The benches measure steady pulses in a stream, and a first pulse after 200 ns of idle separately.
-     - pulse bench: own rows ``first_pulse_delay`` (within 3 ps), ``first_pulse_vpp`` (within 1 %), ``polarity_lag`` (within 5 ps) and ``polarity_sum`` (at least 20 dB), every corner
+     - pulse bench: own rows ``first_pulse_delay`` (within 3 ps, missed at ss_hot with 3.2 ps), ``first_pulse_vpp`` (within 1 %), ``polarity_lag`` (within 5 ps) and ``polarity_sum`` (at least 20 dB, missed with 17.2 to 20.0 dB), every corner; both misses are pending
    * - F2
      - The stream and mismatch decks ran at fixed trims that the pulse bench no longer chose.
      - serious

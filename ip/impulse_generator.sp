@@ -47,7 +47,7 @@ xa11p ramp_a1 run vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
 xa11s ramp_a1 starve_bias tail_a1 vss sg13_lv_nmos w=1.5u l=0.5u  ; 30 uA, small gate for little charge per pulse
 xa11n tail_a1 run vss vss sg13_lv_nmos w=1u l=0.13u  ; switch, small drop at 30 uA
 xa11h tail_a1 run vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; holds the tail high between pulses
-xa11c ramp_a1 vss cap_cmim w=2.2u l=2.2u  ; 7 fF: with the small starve devices, keeps the kick about 0.5 ns after the window is open
+xa11c ramp_a1 vss cap_cmim w=2.2u l=2.2u  ; 7 fF: with the small starve devices, puts the kick back near 1.7 ns after the edge at tt
 xa12p late_a ramp_a1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; unit sense inverter
 xa12n late_a ramp_a1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xa21p ramp_a2 late_a vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
