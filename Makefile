@@ -36,7 +36,7 @@ signoff: setup layout
 	done; exit $$status
 
 # drawn core, from IHP's PCells
-DRAWN := tunable_resistor cap_bank
+DRAWN := combiner tunable_resistor cap_bank
 layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/draw.py layout/%.py ip/%.sp
