@@ -2,10 +2,10 @@
 .subckt bias iref vsn vsp vbn vbp vgbuf vmid vdd vss
 
 * reference input
-* The mirror devices are long, for matching of the combiner's push and pull charge. Their widths
-* were fitted on the operating point so that every node and current stays where the short devices
-* had it. Note that the sg13_lv NMOS threshold falls with length and that fingers wider than
-* about 10 um model weaker, so neither W/L nor a wide single finger can be scaled blindly.
+* The mirror devices are long, for matching of the combiner's push and pull charge. We fitted their
+* widths on the operating point so that every current stays where the short devices had it. Note
+* that the sg13_lv NMOS threshold falls with length and that a single finger wider than about 20 um
+* models weaker, so W/L cannot simply be scaled. Fingers stay under 10 um here.
 xin iref iref vss vss sg13_lv_nmos w=19.33u l=20u ng=4  ; starve reference: 10 uA in, W fitted to keep vsn
 xinr iref vsn vss rppd w=1u l=2u  ; about 600 ohm: with the 2 pF on vsn keeps pin noise off the gates
 

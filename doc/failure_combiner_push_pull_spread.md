@@ -1,30 +1,28 @@
 # Push and pull charge that part with mismatch and corners
 
-The combiner's own row asks the push and pull kicks at code 11 to agree within 3 % at 3 sigma of 30 mismatch samples at tt. The block bench ("kicks") holds the tank at vdd/2, fires one push and one pull kick of 120 ps, and takes vbn and vbp from the bias block. The row is missed by a wide margin, and the nominal charge also parts over the corners. The figures below were taken with the re-sized gating of the set-aside drawing (doc/failure_combiner_gate_wiring.md), which moved the tt balance but not the spread.
+The combiner's own row asks the push and pull kicks at code 11 to agree within 3 % at 3 sigma of 30 mismatch samples at tt. The block bench ("kicks") holds the tank at vdd/2, fires one push and one pull kick of 120 ps through 50 ohm, and takes vbn and vbp from the bias block. The row was missed by a wide margin on the schematic, and it is now met on the extracted block.
 
-| Run | tt nominal | 30 samples at tt, mean and 3 sigma | ss_hot nominal | ff_cold nominal |
+| Run | tt nominal | 30 samples at tt: mean, sigma, 3 sigma range | ss_hot nominal | ff_cold nominal |
 |---|---|---|---|---|
-| kicks, schematic | +0.6 % | 0.0 %, -11.1 to +11.1 % | -27.1 % | +18.0 % |
-| kicks, extracted | -0.2 % | -0.9 %, -11.3 to +9.5 % | -32.7 % | +21.2 % |
+| kicks, schematic, before | +2.1 % | +1.7 %, 4.15 %, -10.7 to +14.2 % | -68.2 % | +24.2 % |
+| kicks, extracted, present | -0.1 % | -0.1 %, 0.89 %, -2.8 to +2.5 % | -26.9 % | +15.5 % |
 
 ## Mismatch
 
-We drew each part of the circuit alone, with the sg13_lv instance parameter mm_ok=0 on every other device, in copies kept out of the product (30 samples, tt, schematic unless stated). The combiner's own devices give 0.63 % sigma on the extracted block. The bias block gives 3.5 %, almost all of it from three small devices:
+We drew each part of the circuit alone, with the sg13_lv instance parameter mm_ok=0 on every other device, in scratch copies kept out of the product (30 samples, tt, schematic). The bias block gave 3.5 % sigma, almost all from four small mirror devices.
 
-| Bias device | Size | Sigma of push_pull_pct |
-|---|---|---|
-| xsn (NMOS copy of iref) | 2 um / 1 um | 2.27 % |
-| xbnd (vbn diode) | 1.6 um / 0.5 um | 2.16 % |
-| xin (iref diode) | 2 um / 1 um | 1.06 % |
-| xsp (vsp diode) | 4 um / 1 um | 0.72 % |
-| xbpm, xbpd, xbnm | | 0.44, 0.32, 0.31 % |
+| Bias device | Size before | Sigma of push_pull_pct | Size now |
+|---|---|---|---|
+| xsn (NMOS copy of iref) | 2u / 1u | 2.27 % | 20.02u / 20u, 4 fingers |
+| xbnd (vbn diode) | 1.6u / 0.5u | 2.16 % | 14.4u / 10u, 4 fingers |
+| xin (iref diode) | 2u / 1u | 1.06 % | 19.33u / 20u, 4 fingers |
+| xsp (vsp diode) | 4u / 1u | 0.72 % | 22.87u / 6u, 4 fingers |
+| xbpm, xbpd, xbnm | | 0.44, 0.32, 0.31 % | long, with xgbm following xsp |
 
-The pull reference passes through two more mirrors (xsn and xsp) than the push reference, so their errors do not cancel. A row of 3 % at 3 sigma leaves about 0.7 % sigma for the bias once the combiner's own 0.63 % is counted, so the bias devices need several times their present area.
+The pull reference passes through two more mirrors (xsn and xsp) than the push reference, so their errors do not cancel. The resized devices carry the same currents at the same voltages as before, which took a fit of every width (see the note on the bias mirror scaling). With them the bias block alone gives 0.33 % sigma.
+
+That left the combiner's own devices in front, at 1.04 % sigma with the gating as it was. Split by group, the gating gave 0.76 %, the sources 0.46 % and the switches 0.40 %, and within the gating the push NOR (xup_1p, xup_2p, xup_1n, xup_2n) gave most of it. The enable devices in series with the kick inputs, xup_2p in the push NOR and xdn_2n in the pull NAND, were doubled to 12 um and 6 um in two fingers. They sit on the static selects, so the load on kick_up_b and kick_down is unchanged. This cut the combiner's own spread to 0.94 % (schematic) and nearly doubled the push charge at ss_hot, from 0.098 pC to 0.189 pC. The push charge at tt rose by 15 %, so xbnd and xbpd moved 3 % of the kick charge from push to pull to centre the row (vbn up 3.4 %, vbp up 4.5 %).
 
 ## Corners
 
-Two things move the charges apart over the corners. First, the reference currents are not what the bias block intends. Its diodes carry 35 uA (vbn) and 91 uA (vbp) at tt rather than 65 uA each, and the vbp current runs from 79 uA at ss_hot to 102 uA at ff_cold because its NMOS mirror (xbpm) sits at a drain voltage of vbp, only 0.19 V at ss_hot. The PMOS unit sources also run in triode with 0.26 to 0.47 V across them. With both switches held on, the push current is 1.02, 1.21 and 1.31 times the pull current at ss_hot, tt and ff_cold (schematic, operating point). Second, the two gate chains do not stretch or shrink the kick in the same way at the corners.
-
-## Status
-
-The row stays open. We tried a bias change on a copy of the bias block, with xbnm mirrored from vbp (13.5 um / 0.5 um), xbpd widened to 13.5 um and xbnd to 2.85 um, and the PMOS source halves widened to 45 um in 6 fingers so that the unit current stays set by the diode. It brought the static push to pull current ratio within 4 % at all three corners, but the kick charges still differ by -8 % at ss_hot and +20 % at ff_cold, and the mismatch was 1.78 % sigma (schematic). That change is not taken into the product.
+The nominal charges still part over the corners, by -27 % at ss_hot and +16 % at ff_cold on the extracted block, against -68 % and +24 % before. Two things move them apart. The PMOS unit sources run in triode with 0.26 to 0.47 V across them, so with both switches held on the push current is 1.02, 1.21 and 1.31 times the pull current at ss_hot, tt and ff_cold (schematic, operating point, bias as before). The two gate chains also stretch or shrink the kick differently at the corners. The row holds at tt alone, and the whole transmitter shows whether the parting matters (see the note on the combiner's wiring loads).
