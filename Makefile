@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup pulses test pytest signoff layout trims stimuli clean
+.PHONY: setup pulses test pytest signoff layout extracted trims stimuli clean
 
 setup: $(VENV)/.done
 
@@ -16,7 +16,7 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # one data-1 and one data-0 pulse at each amplitude code, tt, plotted to doc/pulses_tt.png
-pulses: setup
+pulses: setup layout extracted
 	signoff sim signoff/hogpulse.toml mismatch --corner tt --samples 0 --out build/pulses
 	python3 benches/plot_pulses.py build/pulses/spec/mismatch/tt doc/pulses_tt.png
 
@@ -28,7 +28,7 @@ pytest: setup
 CONFIGS := hogpulse combiner tunable_resistor cap_bank
 
 # Every configuration must end SIGNOFF PASS or OPEN (every failure on the pending list).
-signoff: setup layout
+signoff: setup layout extracted
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml | tee build/signoff_$$config.log; \
@@ -42,8 +42,15 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/draw.py layout/%.py ip/%.sp
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd block=$* -rd out=$@ -r layout/draw.py
 
+# Magic's netlists of the drawn blocks with parallel fingers merged, for the whole transmitter's runs
+extracted: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml hogpulse/netlist.py
+	signoff extract signoff/$*.toml $*
+	python3 -m hogpulse.netlist build/extracted/$*.spice $@
+
 # the pulse bench's whole-range trim search at every corner, into benches/trims.csv
-trims: setup layout
+trims: setup layout extracted
 	python3 benches/search_trims.py
 
 stimuli:

@@ -18,4 +18,28 @@ With the drawn bank and resistor in the transmitter, the whole-range trim search
 
 The pulse centre moves by about 25 MHz per code step, while the tank's own resonance moves by about 38 MHz (the bank's trim range of 14 % over 15 steps, cap_bank bench, extracted). The rest is held back by the excitation, whose kick widths and spacing do not change with the code. At code 7 the centre spreads by 400 MHz from ss_hot to ff_cold, and the code's reach is about 370 MHz, so the search lands on the ends of the bank at ss_hot and ff_cold whatever the tank's centre.
 
-Moving the tank does not help. The 1.9 nH coil put tt back on code 7, but it left the ends of the bank at ss_hot and ff_cold, and together with a lower buffer current it widened the narrow band at ss_hot past its limit (doc/failure_narrow_band.md), so the coil is back at 2.0 nH. The wide setting now aims at a 1.5 GHz band rather than 1.6 GHz, which keeps each band edge about 50 MHz further inside the band. A cure needs the excitation to follow the tank, either by switching the spacing ramp's current with the bank's code or by taking the kick widths from the ramps instead of from the gates that follow them. That is a change of architecture and has not been reviewed or built.
+Moving the tank does not help. The 1.9 nH coil put tt back on code 7, but it left the ends of the bank at ss_hot and ff_cold, and together with a lower buffer current it widened the narrow band at ss_hot past its limit (doc/failure_narrow_band.md), so the coil is back at 2.0 nH. The wide setting now aims at a 1.5 GHz band rather than 1.6 GHz, which keeps each band edge about 50 MHz further inside the band.
+
+## What holds the excitation back
+
+Single-pulse probe runs at code 7 (width at vdd, code 11, scratch decks of the whole transmitter with the extracted bank and resistor and the other blocks as schematics) show where the spread comes from. The kick widths are taken at half vdd on the gates of the first combiner unit's switches.
+
+| Figure | ff_cold | tt | ss_hot |
+|---|---|---|---|
+| Pull kick width | 87 ps | 124 ps | 175 ps |
+| Push kick width | 82 ps | 107 ps | 138 ps |
+| Kick spacing | 105 ps | 112 ps | 130 ps |
+| Pulse centre | 4.18 GHz | 3.99 GHz | 3.81 GHz |
+
+A kick of width w weights the tank's spectrum by sinc(f w). At ff_cold that weight is nearly flat from 3.5 to 4.7 GHz, while at ss_hot it falls by about 7 dB over the same span and pulls the pulse centre down. When ideal kicks of 80 ps, spaced by 120 ps with 30 ps edges, were driven into the combiner at the same times at every corner, the centre spread at code 7 fell from 370 to 190 MHz (4.09, 4.00 and 3.90 GHz). Half of the spread is therefore the kick width and half the tank itself. The same ideal kicks did not pass the combiner's gating at ss_hot, where the pulse fell to 90 mV.
+
+We tried four ways to close the gap. None is in the product.
+
+| Attempt | Change (scratch copies) | Centre at code 7, ff_cold / tt / ss_hot | Why it was not taken |
+|---|---|---|---|
+| A | fire reaches the kick formers through two inverters that copy the ramp's sense stages, so their delays cancel, and each width ramp gets a cap_cmim of 6.5u x 6.5u | 4.10 / 3.91 / 3.79 GHz | The ramps themselves spread from 73 to 114 ps (to half vdd), because the ramp mirror's gate line (fast_bias) rises by about 20 mV when 48 fingers switch in, which lifts the ramp current by half at ff_cold. Smaller ramp caps gave runt kicks at tt and ss_hot. |
+| B | A with 1 pF on fast_bias and 5.5u x 5.5u ramp caps | 4.09 / 3.94 / 3.81 GHz | The kicks leave the generator at 107, 134 and 139 ps, but at ss_hot the push kick never reaches the switch gate. The combiner's NOR2 (two 6 um PMOS in series) swallows a 131 ps kick there, and the pulse falls from 253 to 169 mV. |
+| C | B with the generator's push driver at 8u/4u (and at 11.2u/5.6u) | 4.11 / 3.95 / 3.87 GHz | The spread falls to 235 MHz, but the push kick reaches the switch at 93 to 98 ps against 141 ps for the pull kick at ss_hot, and the pulse falls to 219 to 227 mV. Widening the NOR2 PMOS to 12 um loaded kick_up_b further and gave 72 ps and 192 mV. |
+| D | A bank with 30 % larger units (52 fF, 143 um switches) and a 2u x 2u fixed part (schematic bank, generator as it is) | range over codes 0 to 15 at ss_hot 525 MHz against 465 MHz | The reach grew by only 13 %, because the excitation holds the pulse back more the further the tank moves from it, and every corner moved down by about 150 MHz. |
+
+The weak link is the push path at ss_hot, from the generator's push driver through the wire and the four NOR2 gates to the switch. Shorter kicks need it to pass a kick of about 100 ps at ss_hot, so it has to be redesigned together with the combiner's gating before the kick widths can be taken from the ramps. Until then the code lands on 0 at ss_hot and the row stays open.

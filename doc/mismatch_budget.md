@@ -44,6 +44,14 @@ The spread is almost all in the timing of the impulse_generator. The combiner, w
 
 Ten samples give a sigma to within about -27 % and +65 % (90 % interval), so the shares are rough. The block variances add up to 58 % of the reference variance for asym_pct (116, 79 and 67 % for codes 11, 10 and 01). Most of the gap is sample 5 of the reference run (+11.9 %). Without it the reference would read -1.52 ± 1.93 %. The same seed does not give a device the same draw in every copy, because the per-sample deltas of the blocks do not add up to those of the reference, so only variances can be compared across runs, never single samples. Not run: the remaining 20 seeds of the row, other corners, the extracted cap_bank and tunable_resistor, and the spacing ramp, its mirror and the kick delay each on their own.
 
-## Next step
+## Attempts on the timing path
 
-The devices to grow are the ramp mirror's diode xk1n (one 0.5u x 0.3u finger) and the kick delay's starve diode xk2n (1u x 0.5u). Keeping each at the current density of its mirror means more current in the diode, about 30 uA for four fingers of xk1n, so the energy row's margin has to be weighed against it. That change has not been made or run.
+Three changes have been measured against the row so far. The first is in the product, the other two were run on scratch copies and not taken.
+
+| Attempt | Change | Run | asym_pct, mean and sigma | 3 sigma range |
+|---|---|---|---|---|
+| 1 | Local starve diodes and tails held high in both timing blocks (the pulse-history repair) | whole `signoff run`, 30 samples, 37c1cf2 | -2.3 %, 2.8 % | -10.7 to +6.1 % |
+| 2 | Ramp mirror diode xk1n grown from one 0.5u x 0.3u finger to four, with 40 uA from a 16u x 1u xk1p, ramp currents unchanged | `signoff sim ... mismatch --samples 10`, scratch copy | +0.8 %, 2.6 % | |
+| 3 | As 2, and the starve diode xk2n doubled to two 1u x 0.5u fingers at 40 uA | as 2 | +1.3 %, 3.2 % | |
+
+Attempts 2 and 3 ran on samples 1 to 10 with reltol 3e-4, against -1.0 % and 2.9 % for the same ten samples in attempt 1's run. Sample 5 stays the largest (+6.4 % in attempt 1, +6.7 and +8.2 % here), so the larger diodes did not remove what drives it, and with ten samples a sigma is only known to about -27 % and +65 %. The extra 30 uA of each would have cost about 0.4 pJ a pulse. The row stays open after these three attempts. The next step is to find the device behind samples 5 and 12 by moving one device group at a time out of the draw on those two seeds, and to take the nominal offset of about -2 % out of the mean. Where that offset comes from has not been shown.
