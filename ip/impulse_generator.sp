@@ -34,10 +34,12 @@ xq1n q_b q vss vss sg13_lv_nmos w=1u l=0.13u
 * starve bias
 * The starved stages switch their sources, so each pulse pulls charge from their gate line. A local
 * diode with no decoupling settles that line within a nanosecond. On the shared, decoupled vsn the same
-* charge took two slots to settle and moved the kick delay with the pulse history.
-xk2p starve_bias vsp vdd vdd sg13_lv_pmos w=8u l=1u  ; copies 20 uA
-xk2n starve_bias starve_bias vss vss sg13_lv_nmos w=1u l=0.5u  ; the starve devices' density
-xk2c starve_bias vss cap_cmim w=8u l=8u  ; 100 fF: under 1 ns with the diode, settled long before the next pulse
+* charge took two slots to settle and moved the kick delay with the pulse history. The tails rising at
+* window close kick the line up by about 35 mV, and at ss_hot the window closes only 3 ns before the
+* next edge, so the diode carries 40 uA to settle it in time.
+xk2p starve_bias vsp vdd vdd sg13_lv_pmos w=16u l=1u  ; copies 40 uA
+xk2n starve_bias starve_bias vss vss sg13_lv_nmos w=2u l=0.5u ng=2  ; the starve devices' density
+xk2c starve_bias vss cap_cmim w=8u l=8u  ; 100 fF: about 0.5 ns with the diode
 
 * kick delay
 * Each stage starves only the falling ramp, so run going low clears the chain within a few gate delays.
