@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup pulses test pytest signoff layout trims stimuli clean
+.PHONY: setup pulses test pytest signoff layout trims crossings stimuli clean
 
 setup: $(VENV)/.done
 
@@ -45,6 +45,28 @@ build/gds/%.gds: layout/draw.py layout/%.py ip/%.sp
 # the pulse bench's whole-range trim search at every corner, into benches/trims.csv
 trims: setup layout
 	python3 benches/search_trims.py
+
+# Crossings of the supply, temperature and passive ranges, run once outside CI (doc/crossings.md).
+# Each run is one signoff sim on one core; JOBS of them at a time.
+CROSSINGS := ss_cold ff_hot ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := hogpulse/pulse hogpulse/burst combiner/kicks tunable_resistor/resistor cap_bank/bank
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
+JOBS ?= 3
+
+crossings: setup layout
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	-JOBS=$(JOBS) /usr/bin/time -f %e -o build/crossings/trims.seconds \
+	    python3 benches/search_trims.py signoff/crossings/hogpulse.toml benches/trims_crossings.csv $(CROSSINGS)
+	-/usr/bin/time -f %e -o build/crossings/runs.seconds $(MAKE) --no-print-directory -j $(JOBS) $(CROSSING_RUNS)
+	python3 benches/crossings_table.py build/crossings doc/crossings.csv
+
+# A missed row also ends signoff sim non-zero, so its exit is ignored here and the table reads the rows.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	-HOGPULSE_TRIMS=$(CURDIR)/benches/trims_crossings.csv /usr/bin/time -f %e -o $(@:.log=.seconds) \
+	    signoff sim signoff/crossings/$(word 1,$(subst /, ,$*)).toml $(word 2,$(subst /, ,$*)) \
+	    --corner $(word 3,$(subst /, ,$*)) -j 1 --out $(@:.log=) > $@ 2>&1
 
 stimuli:
 	python3 benches/make_stimuli.py

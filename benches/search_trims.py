@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
 """Writes a trim table from the pulse bench's whole-range search at every corner of a configuration.
 
-    search_trims.py [CONFIG TABLE]   default: signoff/hogpulse.toml into benches/trims.csv (make trims)
+    search_trims.py [CONFIG TABLE [CORNER...]]   default: signoff/hogpulse.toml into benches/trims.csv (make trims)
+
+Corners named after the table are searched alone, in place of every corner of the configuration.
 """
 import os
 import pathlib
@@ -19,8 +21,9 @@ def corners(config):
     """Corner names of a configuration and the files it includes, in order."""
     settings = tomllib.loads((ROOT / config).read_text())
     names = [corner["name"] for corner in settings.get("corner", [])]
-    if "include" in settings:
-        names += corners(settings["include"])
+    included = settings.get("include", [])
+    for path in [included] if isinstance(included, str) else included:
+        names += corners(path)
     return names
 
 
@@ -46,18 +49,36 @@ def chosen(out, corner):
 
 
 def main():
-    config, table = (sys.argv[1], sys.argv[2]) if len(sys.argv) == 3 else ("signoff/hogpulse.toml", "benches/trims.csv")
+    if len(sys.argv) == 2:
+        raise SystemExit("usage: search_trims.py [CONFIG TABLE [CORNER...]]")
+    config, table = (sys.argv[1], sys.argv[2]) if len(sys.argv) > 2 else ("signoff/hogpulse.toml", "benches/trims.csv")
     names = corners(config)
     if not names:
         raise SystemExit(f"{config} has no corners")
+    chosen_corners = sys.argv[3:]
+    unknown = [name for name in chosen_corners if name not in names]
+    if unknown:
+        raise SystemExit(f"{config} has no corner {', '.join(unknown)}")
+    names = chosen_corners or names
     jobs = int(os.environ.get("JOBS", "2"))
     (ROOT / "build" / "trims").mkdir(parents=True, exist_ok=True)
     with ThreadPoolExecutor(jobs) as pool:
-        found = dict(zip(names, pool.map(lambda corner: search(config, corner), names)))
+        futures = {corner: pool.submit(search, config, corner) for corner in names}
+    found, failed = {}, []
+    for corner, future in futures.items():
+        try:
+            found[corner] = future.result()
+        except (OSError, RuntimeError, ValueError) as error:
+            failed.append(corner)
+            print(f"{corner}: no trims, {error}", file=sys.stderr)
+
+    # a corner whose search failed is left out, so every bench that needs its trims fails there
     (ROOT / table).parent.mkdir(parents=True, exist_ok=True)
     trims.write_table(ROOT / table, found)
     for corner, (code, width) in found.items():
         print(f"{corner}: cap code {code}, width {width:.4f} V")
+    if failed:
+        raise SystemExit(f"no trims at {', '.join(failed)}")
 
 
 if __name__ == "__main__":
