@@ -90,7 +90,7 @@ The drawn blocks (signoff/cap_bank.toml and signoff/tunable_resistor.toml, extra
 - The sum of a steady data-1 and data-0 pulse lies 17 to 20 dB under the pulse against our own 20 dB, and the first pulse after 200 ns of idle lands 3.2 ps from a steady one at ss_hot against 3 ps. Both rows are listed in signoff/pending.
 - The energy is not down to the 20 pJ we aim for. The output buffer takes about three quarters of it, and the one attempt to lower its current widened the narrow band at ss_hot (doc/failure_narrow_band.md).
 - The combiner is not drawn. A first drawing passed DRC and LVS but lost the push kick in the whole transmitter, and its locked row would miss on the bias mirrors' mismatch in any case (doc/failure_combiner_gate_wiring.md, doc/failure_combiner_push_pull_spread.md).
-- The crossings of the specification's ranges (ss at 1.08 V and -40 C, ff at 1.08 V and 85 C, and transistors against the opposite passives) have not been run. `benches/search_trims.py CONFIG TABLE` and the environment variable HOGPULSE_TRIMS let the benches run at other corners, but no configuration for the crossings exists yet.
+- At the crossings of the specification's ranges (doc/crossings.md, run once outside CI), ss at 1.08 V and -40 C misses two binding rows of the specification. Its lower -10 dB edge is 3.02 GHz, because the bank runs out at code 0 with the centre at 3.87 GHz, and its narrow band is 1.35 GHz. The polarity lag and the first pulse's peak-to-peak miss there and at ff at 1.08 V and 85 C, the polarity sum misses at all four crossings, and the combiner's kick charge row misses at all four. The transmitter still sends all six burst bits right at every crossing.
 - A stream settles vmid over about a microsecond, longer than any bench runs, so the steady pulses of the benches see vmid part of the way to its settled level.
 - CI takes 190 core-minutes against the 150 that a 2-core machine allows. The 30 mismatch samples (three 32 ns runs each) and the pulse bench are the largest parts.
 - The real-number model, its rows and its planted fault do not exist yet.
@@ -105,6 +105,8 @@ The project needs ngspice, KLayout, Magic and Netgen, the sign-off tool `signoff
 `signoff` is the project's sign-off tool and the project depends on it. Only a last line of SIGNOFF PASS is signed off. The test command also accepts SIGNOFF OPEN, which means that every failure is on the pending list, and it prints that list first. `make test` runs `signoff run` on signoff/hogpulse.toml (the whole transmitter, kind models), signoff/cap_bank.toml, signoff/tunable_resistor.toml and signoff/combiner.toml (the drawn blocks, kind analog), and fails when any of them ends other than PASS or OPEN. `.ci/run` runs both commands.
 
 Other targets: `make layout` draws the cap_bank and tunable_resistor GDS into build/gds from IHP's PCells (layout/draw.py and one module a block), and `make trims` runs the pulse bench's whole-range trim search at every corner and writes benches/trims.csv. Rerun `make trims` after any change that moves the pulse centre or bandwidth; the pulse bench's own row `trim_table` fails in CI when the table is stale.
+
+`make crossings` runs the pulse, burst and block benches once at four crossings of the supply, temperature and passive ranges, outside CI, after a trim search of its own into benches/trims_crossings.csv. It takes about 40 minutes on 3 cores and writes doc/crossings.csv, which doc/crossings.md explains.
 
 The raw-file reader in hogpulse/rawfile.py is our own because it has to refuse damaged files. At review, spicelib 1.6.4 read 7 of the 13 bad raw files in tests/cases without an error (backwards time, a wrong point count, extra data, NaN, inf, a cut plot and an empty file). That comparison was not repeated here.
 
