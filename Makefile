@@ -47,7 +47,7 @@ trims: setup layout
 	python3 benches/search_trims.py
 
 # Crossings of the supply, temperature and passive ranges, run once outside CI (doc/crossings.md).
-# Each run is one signoff sim on one core; JOBS of them at a time.
+# Each run is one signoff sim on one core, and JOBS of them run at a time.
 CROSSINGS := ss_cold ff_hot ss_hot_bcs ff_cold_wcs
 CROSSING_BENCHES := hogpulse/pulse hogpulse/burst combiner/kicks tunable_resistor/resistor cap_bank/bank
 CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))

@@ -25,6 +25,8 @@ signoff/crossings/ holds one configuration per block (hogpulse, combiner, tunabl
 
 The verdicts are signoff's own. The table script copies them and judges nothing, and a row that a run did not print is written as not run or no figure, which counts as not met. Note that `signoff sim` ends non-zero whenever a row misses, so the Makefile ignores its exit status and the table is read from the rows. The combiner's row is a 30-sample mismatch row, and `--corner` runs those 30 samples at the crossing.
 
+These are `signoff sim` runs, which signoff itself marks as not a sign-off. They run no DRC, LVS or fault and read no pending list, so a miss here stands as measured.
+
 ## Trims
 
 | Corner | Capacitor code | Width (V) | Pulse centre (GHz) |
