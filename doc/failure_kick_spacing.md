@@ -33,7 +33,7 @@ Single-pulse probe runs at code 7 (width at vdd, code 11, scratch decks of the w
 
 A kick of width w weights the tank's spectrum by sinc(f w). At ff_cold that weight is nearly flat from 3.5 to 4.7 GHz, while at ss_hot it falls by about 7 dB over the same span and pulls the pulse centre down. When ideal kicks of 80 ps, spaced by 120 ps with 30 ps edges, were driven into the combiner at the same times at every corner, the centre spread at code 7 fell from 370 to 190 MHz (4.09, 4.00 and 3.90 GHz). Half of the spread is therefore the kick width and half the tank itself. The same ideal kicks did not pass the combiner's gating at ss_hot, where the pulse fell to 90 mV.
 
-We tried four ways to close the gap. None is in the product.
+We tried five ways to close the gap. None is in the product.
 
 | Attempt | Change (scratch copies) | Centre at code 7, ff_cold / tt / ss_hot | Why it was not taken |
 |---|---|---|---|
@@ -41,5 +41,6 @@ We tried four ways to close the gap. None is in the product.
 | B | A with 1 pF on fast_bias and 5.5u x 5.5u ramp caps | 4.09 / 3.94 / 3.81 GHz | The kicks leave the generator at 107, 134 and 139 ps, but at ss_hot the push kick never reaches the switch gate. The combiner's NOR2 (two 6 um PMOS in series) swallows a 131 ps kick there, and the pulse falls from 253 to 169 mV. |
 | C | B with the generator's push driver at 8u/4u (and at 11.2u/5.6u) | 4.11 / 3.95 / 3.87 GHz | The spread falls to 235 MHz, but the push kick reaches the switch at 93 to 98 ps against 141 ps for the pull kick at ss_hot, and the pulse falls to 219 to 227 mV. Widening the NOR2 PMOS to 12 um loaded kick_up_b further and gave 72 ps and 192 mV. |
 | D | A bank with 30 % larger units (52 fF, 143 um switches) and a 2u x 2u fixed part (schematic bank, generator as it is) | range over codes 0 to 15 at ss_hot 525 MHz against 465 MHz | The reach grew by only 13 %, because the excitation holds the pulse back more the further the tank moves from it, and every corner moved down by about 150 MHz. |
+| E | B with the push driver of C, and in the combiner one shared 16u/8u inverter on kick_up_b feeding a NAND2 per unit (8 um NMOS in series) in place of each NOR2 and inverter | 4.14 / 3.97 / 3.90 GHz | The push kick now reaches the switch at 127 ps at ss_hot, and the spread falls to 234 MHz, about eight codes. The push side now runs ahead of the pull side, so the kicks are only 88 to 93 ps apart at the switches for data 1 and the spacing ramp and the balance of the two sides have to be set again. The code-7 pulse at ss_hot is 236 mV. The combiner's gating is changed, so its drawing has to follow. |
 
-The weak link is the push path at ss_hot, from the generator's push driver through the wire and the four NOR2 gates to the switch. Shorter kicks need it to pass a kick of about 100 ps at ss_hot, so it has to be redesigned together with the combiner's gating before the kick widths can be taken from the ramps. Until then the code lands on 0 at ss_hot and the row stays open.
+The weak link is the push path at ss_hot, from the generator's push driver through the wire and the four NOR2 gates to the switch. Shorter kicks need it to pass a kick of about 100 ps at ss_hot, so it has to be redesigned together with the combiner's gating before the kick widths can be taken from the ramps. Attempt E shows that a shared inverter and a NAND2 per unit pass such a kick, and it is the next step, together with a new spacing, a re-centred tank and the combiner's drawing. Until then the code lands on 0 at ss_hot and the row stays open.
