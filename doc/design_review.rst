@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation on the specification and the plan alone, with nothing simulated. The first review found R1 to R9, and the plan was fixed for each of them before the first circuit. The second review found C1 to C3, which were taken into the first circuit. The first circuit was then reviewed as netlists and waveforms, which found F1 to F7. The table gives each failing case, its severity, the fix, and the run or test that now covers it. Runs named for R1 to C3 are on the schematic; F1 to F7 name their own runs.
+The plan was reviewed twice before design work, by hand calculation on the specification and the plan alone, with nothing simulated. The first review found R1 to R9, and the plan was fixed for each of them before the first circuit. The second review found C1 to C3, which were taken into the first circuit. The first circuit was then reviewed as netlists and waveforms, which found F1 to F7. F8 to F10 were found while mending them. The table gives each failing case, its severity, the fix, and the run or test that now covers it. Runs named for R1 to C3 are on the schematic; F1 to F10 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -75,8 +75,8 @@ The plan was reviewed twice before design work, by hand calculation on the speci
    * - F1
      - The kick delay depended on the pulse history. In a stream the first slots fired 43 to 58 ps early, a pulse after idle came 45 ps late against a steady one, and the benches' first-two-slot pairs showed a false lag between the polarities.
      - blocking
-     - The starved stages take their gate voltage from a local, lightly decoupled diode in each timing block, their tails are driven high between pulses, and vmid is held by a 3 kohm divider (doc/failure_pulse_history.md). The benches measure steady pulses in a stream, and a first pulse after 200 ns of idle separately.
-     - pulse bench: own rows ``first_pulse_delay`` (within 3 ps, missed at ss_hot with 3.2 ps), ``first_pulse_vpp`` (within 1 %), ``polarity_lag`` (within 5 ps) and ``polarity_sum`` (at least 20 dB, missed with 17.2 to 20.0 dB), every corner; both misses are pending
+     - The starved stages take their gate voltage from a local, lightly decoupled diode in each timing block, their tails are driven high between pulses, and vmid is held by a 3 kohm divider (doc/failure_pulse_history.md). The benches measure steady pulses in a stream, and a first pulse after 200 ns of idle separately. The last 3.2 ps at ss_hot came from the window close, which kicks the kick delay's starve line up by about 35 mV only 3 ns before the next edge there. The window now closes earlier and that diode carries 40 uA.
+     - pulse bench: own rows ``first_pulse_delay`` (within 3 ps), ``first_pulse_vpp`` (within 1 %), ``polarity_lag`` (within 5 ps) and ``polarity_sum`` (at least 20 dB), every corner. The sum is still missed and pending. Its common part lies in the first three half-cycles, where the two polarities' lobes differ by up to 12 ps, so the push and pull kicks still differ in shape.
    * - F2
      - The stream and mismatch decks ran at fixed trims that the pulse bench no longer chose.
      - serious
@@ -85,12 +85,12 @@ The plan was reviewed twice before design work, by hand calculation on the speci
    * - F3
      - The double kick's spacing ramp sets the excitation's frequency and is not trimmed, so the pulse centre moves far less with the capacitor code than the tank does, and the corner spread of the centre at one code is larger than the bank can trim.
      - serious
-     - Not fixed. The wide setting now aims at 1.5 GHz, which keeps the band edges further inside the band. A smaller tank coil re-centred tt but widened the narrow band at ss_hot and was undone (doc/failure_narrow_band.md). The excitation still does not follow the tank (doc/failure_kick_spacing.md), and that change of architecture has not been reviewed or built.
+     - Not fixed. The wide setting now aims at 1.5 GHz, which keeps the band edges further inside the band. A smaller tank coil re-centred tt but widened the narrow band at ss_hot and was undone (doc/failure_narrow_band.md). Probe runs showed that half of the corner spread is the kick width, which follows the gate delays, and five attempts on scratch copies are recorded in doc/failure_kick_spacing.md. Kicks of about 100 ps from the ramps did not pass the combiner's push gating at ss_hot, and a shared inverter with a NAND2 per unit did pass them and cut the spread from 370 to 234 MHz at code 7. That gating, a new spacing and a re-centred tank are the next step and are not built.
      - pulse bench: band rows and own row ``cap_code_margin``, every corner
    * - F4
      - The asymmetry spread of 4.8 % sigma was nearly the same at every code of a sample, so its source is shared by all codes.
      - blocking
-     - After F1 the mismatch bench measures a steady pair, but the spread stayed. The per-block budget (doc/mismatch_budget.md, 10 samples a block) puts almost all of it in the impulse generator's timing path: the ramp mirror's single 0.5u x 0.3u diode, the kick delay's starve diode and the width ramps. Not fixed yet.
+     - After F1 the mismatch bench measures a steady pair, but the spread stayed. The per-block budget (doc/mismatch_budget.md, 10 samples a block) puts almost all of it in the impulse generator's timing path: the ramp mirror's single 0.5u x 0.3u diode, the kick delay's starve diode and the width ramps. Growing the two diodes fourfold and twofold did not narrow the spread over 10 samples (attempts 2 and 3 in the budget). Not fixed.
      - mismatch bench, row ``asym``
    * - F5
      - Sample 29 of 30 and one pulse-bench run at sf lost their operating point.
@@ -100,10 +100,25 @@ The plan was reviewed twice before design work, by hand calculation on the speci
    * - F6
      - 23.4 pJ at tt against the plan's 18.3 pJ.
      - serious
-     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. Not reduced: the output buffer takes about three quarters, and a lower buffer current widened the narrow band at ss_hot (doc/failure_narrow_band.md). The stiffer vmid divider adds 0.6 pJ.
+     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. The output buffer takes about three quarters, and a lower buffer current widened the narrow band at ss_hot (doc/failure_narrow_band.md). The window now closes 3.3 ns after the kick at ff_cold and 3.9 ns at tt instead of 3.6 and 4.2 ns, which saves about 1.2 pJ of buffer charge. The stiffer vmid divider adds 0.6 pJ, and the 40 uA starve diode of F1 0.2 pJ.
      - prbs bench, row ``energy`` and figures ``energy_*_pj``
    * - F7
      - CI took 44 minutes and 300 core-minutes against an aim of 30 minutes and 150 core-minutes.
      - serious
-     - Trapezoidal integration with trtol=1 and a 100 ps step limit, which keeps the step small only where the pulse rings (peak-to-peak within 0.1 % and band edges within 4 MHz of a 4 ps limit, scratch run at tt), shorter idle stretches, and a pulse bench that checks the table's trims instead of searching.
-     - the README's timing of the last whole CI run (190 core-minutes, still over 150)
+     - Trapezoidal integration with trtol=1 and a 100 ps step limit, which keeps the step small only where the pulse rings (peak-to-peak within 0.1 % and band edges within 4 MHz of a 4 ps limit, scratch run at tt), shorter idle stretches, and a pulse bench that checks the table's trims instead of searching. That still took 190 core-minutes, because Magic writes each finger of the bank's fifteen switches as a device of its own (330 of the transmitter's 610 transistors). The whole transmitter now runs the drawn blocks' netlists with parallel fingers merged into one device with a multiplier (hogpulse/netlist.py, ``make extracted``), which halves every run. On the pulse bench at ss_hot every band, bandwidth and peak-to-peak figure agreed within 0.03 % with the unmerged netlist, and the timing figures within 0.7 ps.
+     - the README's timing of the last whole CI run
+   * - F8
+     - At the crossings of the specification's ranges, ss at 1.08 V and -40 C misses the lower band edge (3.02 GHz) and the narrow band (1.35 GHz), because the bank runs out at code 0 there, and the polarity sum, lag and first-pulse peak-to-peak miss at some crossings.
+     - serious
+     - Listed, not mended. The band edge is the corner spread of F3 at its worst, and the other misses belong to F1 and to the push and pull kicks' shapes.
+     - ``make crossings``, results in doc/crossings.md (run outside CI)
+   * - F9
+     - The combiner's push gating (a NOR2 with two PMOS in series) swallows a push kick shorter than about 130 ps at ss_hot, and the combiner's own kick bench gives far less push than pull charge at ss_cold.
+     - serious
+     - Not mended. It blocks shorter kicks (F3). A shared inverter and a NAND2 per unit passed 127 ps kicks at ss_hot in a probe run (doc/failure_kick_spacing.md, attempt E).
+     - combiner bench ``kicks`` at the crossings (doc/crossings.md); pulse bench at ss_hot
+   * - F10
+     - The first pulse after idle came 3.2 ps late at ss_hot only.
+     - minor
+     - Probe runs with vmid held by an ideal source, and with 1 nF on vsn, vsp, vbn, vbp and vgbuf, did not move it, and the node voltages just before the clock edge pointed at the kick delay's starve line (see F1).
+     - pulse bench, row ``first_pulse_delay``, every corner
