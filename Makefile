@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup pulses test pytest signoff layout trims stimuli clean
+.PHONY: setup pulses test pytest signoff layout extracted trims crossings stimuli clean
 
 setup: $(VENV)/.done
 
@@ -16,7 +16,7 @@ $(VENV)/.done: pyproject.toml
 	touch $@
 
 # one data-1 and one data-0 pulse at each amplitude code, tt, plotted to doc/pulses_tt.png
-pulses: setup
+pulses: setup layout extracted
 	signoff sim signoff/hogpulse.toml mismatch --corner tt --samples 0 --out build/pulses
 	python3 benches/plot_pulses.py build/pulses/spec/mismatch/tt doc/pulses_tt.png
 
@@ -28,7 +28,7 @@ pytest: setup
 CONFIGS := hogpulse combiner tunable_resistor cap_bank
 
 # Every configuration must end SIGNOFF PASS or OPEN (every failure on the pending list).
-signoff: setup layout
+signoff: setup layout extracted
 	@echo "== signoff/pending"; cat signoff/pending
 	@status=0; for config in $(CONFIGS); do \
 	    signoff run signoff/$$config.toml | tee build/signoff_$$config.log; \
@@ -42,9 +42,38 @@ layout: $(DRAWN:%=build/gds/%.gds)
 build/gds/%.gds: layout/draw.py layout/%.py ip/%.sp
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd block=$* -rd out=$@ -r layout/draw.py
 
+# Magic's netlists of the drawn blocks with parallel fingers merged, for the whole transmitter's runs
+extracted: $(DRAWN:%=build/extracted/%.merged.spice)
+
+build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml hogpulse/netlist.py
+	signoff extract signoff/$*.toml $*
+	python3 -m hogpulse.netlist build/extracted/$*.spice $@
+
 # the pulse bench's whole-range trim search at every corner, into benches/trims.csv
-trims: setup layout
+trims: setup layout extracted
 	python3 benches/search_trims.py
+
+# Crossings of the supply, temperature and passive ranges, run once outside CI (doc/crossings.md).
+# Each run is one signoff sim on one core, and JOBS of them run at a time.
+CROSSINGS := ss_cold ff_hot ss_hot_bcs ff_cold_wcs
+CROSSING_BENCHES := hogpulse/pulse hogpulse/burst combiner/kicks tunable_resistor/resistor cap_bank/bank
+CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
+JOBS ?= 3
+
+crossings: setup layout extracted
+	rm -rf build/crossings
+	mkdir -p build/crossings
+	-JOBS=$(JOBS) /usr/bin/time -f %e -o build/crossings/trims.seconds \
+	    python3 benches/search_trims.py signoff/crossings/hogpulse.toml benches/trims_crossings.csv $(CROSSINGS)
+	-/usr/bin/time -f %e -o build/crossings/runs.seconds $(MAKE) --no-print-directory -j $(JOBS) $(CROSSING_RUNS)
+	python3 benches/crossings_table.py build/crossings doc/crossings.csv
+
+# A missed row also ends signoff sim non-zero, so its exit is ignored here and the table reads the rows.
+build/crossings/%.log:
+	@mkdir -p $(@D)
+	-HOGPULSE_TRIMS=$(CURDIR)/benches/trims_crossings.csv /usr/bin/time -f %e -o $(@:.log=.seconds) \
+	    signoff sim signoff/crossings/$(word 1,$(subst /, ,$*)).toml $(word 2,$(subst /, ,$*)) \
+	    --corner $(word 3,$(subst /, ,$*)) -j 1 --out $(@:.log=) > $@ 2>&1
 
 stimuli:
 	python3 benches/make_stimuli.py
