@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup pulses test pytest signoff layout extracted trims crossings stimuli clean
+.PHONY: setup pulses test pytest signoff layout pictures extracted trims crossings stimuli clean
 
 setup: $(VENV)/.done
 
@@ -41,6 +41,12 @@ layout: $(DRAWN:%=build/gds/%.gds)
 
 build/gds/%.gds: layout/draw.py layout/%.py ip/%.sp
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -rd block=$* -rd out=$@ -r layout/draw.py
+
+# layout pictures for the docs
+pictures: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/gds/%.gds layout/picture.py
+	klayout -zz -rd gds=$< -rd out=$@ -r layout/picture.py
 
 # Magic's netlists of the drawn blocks with parallel fingers merged, for the whole transmitter's runs
 extracted: $(DRAWN:%=build/extracted/%.merged.spice)

@@ -2,27 +2,23 @@
 .subckt bias iref vsn vsp vbn vbp vgbuf vmid vdd vss
 
 * reference input
-* The mirror devices are long, for matching of the combiner's push and pull charge. We fitted their
-* widths on the operating point so that every current stays where the short devices had it. Note
-* that the sg13_lv NMOS threshold falls with length and that a single finger wider than about 20 um
-* models weaker, so W/L cannot simply be scaled. Fingers stay under 10 um here.
-xin iref iref vss vss sg13_lv_nmos w=19.33u l=20u ng=4  ; starve reference: 10 uA in, W fitted to keep vsn
+xin iref iref vss vss sg13_lv_nmos w=2u l=1u  ; starve reference: 10 uA in, long L for matching
 xinr iref vsn vss rppd w=1u l=2u  ; about 600 ohm: with the 2 pF on vsn keeps pin noise off the gates
 
 * starve bias for the PMOS side
-xsn vsp vsn vss vss sg13_lv_nmos w=20.02u l=20u ng=4  ; copy of iref, W fitted for the 10.6 uA of the short device it replaces
-xsp vsp vsp vdd vdd sg13_lv_pmos w=22.87u l=6u ng=4  ; starve reference for the timing blocks, W fitted to keep vsp
+xsn vsp vsn vss vss sg13_lv_nmos w=2u l=1u  ; 1:1 copy of iref
+xsp vsp vsp vdd vdd sg13_lv_pmos w=4u l=1u  ; starve reference for the timing blocks
 
 * combiner NMOS reference
-xbnm vbn vsp vdd vdd sg13_lv_pmos w=74.92u l=6u ng=12  ; 35 uA
-xbnd vbn vbn vss vss sg13_lv_nmos w=14.4u l=10u ng=4  ; W centres the pull charge on the push charge at tt (extracted combiner)
+xbnm vbn vsp vdd vdd sg13_lv_pmos w=26u l=1u  ; 35 uA at tt: a single 26 um finger models weaker than its ratio to xsp
+xbnd vbn vbn vss vss sg13_lv_nmos w=1.6u l=0.5u  ; same length as the unit sources
 
 * combiner PMOS reference
-xbpm vbp vsn vss vss sg13_lv_nmos w=167.74u l=20u ng=24  ; 91 uA
-xbpd vbp vbp vdd vdd sg13_lv_pmos w=17.4u l=2u ng=4  ; with xbnd, moves 3 % of the kick charge from push to pull
+xbpm vbp vsn vss vss sg13_lv_nmos w=13u l=1u  ; 91 uA at tt
+xbpd vbp vbp vdd vdd sg13_lv_pmos w=4.5u l=0.5u  ; same length as the unit sources
 
 * buffer gate replica, one 96th of the buffer
-xgbm vgbuf vsp vdd vdd sg13_lv_pmos w=46.96u l=6u ng=8  ; 21 uA: about 2.7 mA in the buffer with the window open
+xgbm vgbuf vsp vdd vdd sg13_lv_pmos w=8.5u l=1u  ; 21 uA: about 2.7 mA in the buffer with the window open
 xgbc vgbuf vdd rdrain vss sg13_lv_nmos w=1.34u l=0.13u  ; replica of the open window cascode, 128u/96
 xgbd rdrain vgbuf rsrc vss sg13_lv_nmos w=0.67u l=0.13u  ; 64u/96
 xgbr rsrc vss vss rppd w=0.5u l=1.07u  ; 96 times the buffer's degeneration

@@ -37,13 +37,13 @@ xoffn1 gn1 sel1_b vss vss sg13_lv_nmos w=1u l=0.13u  ; holds the source off when
 xcp1 gp1 vdd cap_cmim w=15u l=15u  ; 0.34 pF keeps the switch edges off the bias
 xcn1 gn1 vss cap_cmim w=15u l=15u  ; 0.34 pF keeps the switch edges off the bias
 xup1_1p up1_m kick_up_b up1_s vdd sg13_lv_pmos w=6u l=0.13u  ; nor2, passes the push kick only when the unit is used
-xup1_2p up1_s sel1_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2  ; enable, twice the kick input: speeds the slow rise and halves its mismatch, with no load on kick_up_b
+xup1_2p up1_s sel1_b vdd vdd sg13_lv_pmos w=6u l=0.13u
 xup1_1n up1_m kick_up_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xup1_2n up1_m sel1_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xup1_3p up_b1 up1_m vdd vdd sg13_lv_pmos w=8u l=0.13u
 xup1_3n up_b1 up1_m vss vss sg13_lv_nmos w=4u l=0.13u
 xdn1_1n down1_m kick_down down1_s vss sg13_lv_nmos w=3u l=0.13u  ; nand2, passes the pull kick only when the unit is used
-xdn1_2n down1_s sel1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2  ; enable, twice the kick input as on the push side
+xdn1_2n down1_s sel1 vss vss sg13_lv_nmos w=3u l=0.13u
 xdn1_1p down1_m kick_down vdd vdd sg13_lv_pmos w=3u l=0.13u
 xdn1_2p down1_m sel1 vdd vdd sg13_lv_pmos w=3u l=0.13u
 xdn1_3p down1 down1_m vdd vdd sg13_lv_pmos w=6u l=0.13u
@@ -63,13 +63,13 @@ xoffn2 gn2 sel1_b vss vss sg13_lv_nmos w=1u l=0.13u
 xcp2 gp2 vdd cap_cmim w=15u l=15u
 xcn2 gn2 vss cap_cmim w=15u l=15u
 xup2_1p up2_m kick_up_b up2_s vdd sg13_lv_pmos w=6u l=0.13u
-xup2_2p up2_s sel1_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xup2_2p up2_s sel1_b vdd vdd sg13_lv_pmos w=6u l=0.13u
 xup2_1n up2_m kick_up_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xup2_2n up2_m sel1_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xup2_3p up_b2 up2_m vdd vdd sg13_lv_pmos w=8u l=0.13u
 xup2_3n up_b2 up2_m vss vss sg13_lv_nmos w=4u l=0.13u
 xdn2_1n down2_m kick_down down2_s vss sg13_lv_nmos w=3u l=0.13u
-xdn2_2n down2_s sel1 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xdn2_2n down2_s sel1 vss vss sg13_lv_nmos w=3u l=0.13u
 xdn2_1p down2_m kick_down vdd vdd sg13_lv_pmos w=3u l=0.13u
 xdn2_2p down2_m sel1 vdd vdd sg13_lv_pmos w=3u l=0.13u
 xdn2_3p down2 down2_m vdd vdd sg13_lv_pmos w=6u l=0.13u
@@ -89,13 +89,13 @@ xoffn3 gn3 sel3_b vss vss sg13_lv_nmos w=1u l=0.13u
 xcp3 gp3 vdd cap_cmim w=15u l=15u
 xcn3 gn3 vss cap_cmim w=15u l=15u
 xup3_1p up3_m kick_up_b up3_s vdd sg13_lv_pmos w=6u l=0.13u
-xup3_2p up3_s sel3_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xup3_2p up3_s sel3_b vdd vdd sg13_lv_pmos w=6u l=0.13u
 xup3_1n up3_m kick_up_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xup3_2n up3_m sel3_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xup3_3p up_b3 up3_m vdd vdd sg13_lv_pmos w=8u l=0.13u
 xup3_3n up_b3 up3_m vss vss sg13_lv_nmos w=4u l=0.13u
 xdn3_1n down3_m kick_down down3_s vss sg13_lv_nmos w=3u l=0.13u
-xdn3_2n down3_s sel3 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xdn3_2n down3_s sel3 vss vss sg13_lv_nmos w=3u l=0.13u
 xdn3_1p down3_m kick_down vdd vdd sg13_lv_pmos w=3u l=0.13u
 xdn3_2p down3_m sel3 vdd vdd sg13_lv_pmos w=3u l=0.13u
 xdn3_3p down3 down3_m vdd vdd sg13_lv_pmos w=6u l=0.13u
@@ -115,13 +115,13 @@ xoffn4 gn4 sel4_b vss vss sg13_lv_nmos w=1u l=0.13u
 xcp4 gp4 vdd cap_cmim w=15u l=15u
 xcn4 gn4 vss cap_cmim w=15u l=15u
 xup4_1p up4_m kick_up_b up4_s vdd sg13_lv_pmos w=6u l=0.13u
-xup4_2p up4_s sel4_b vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
+xup4_2p up4_s sel4_b vdd vdd sg13_lv_pmos w=6u l=0.13u
 xup4_1n up4_m kick_up_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xup4_2n up4_m sel4_b vss vss sg13_lv_nmos w=1.5u l=0.13u
 xup4_3p up_b4 up4_m vdd vdd sg13_lv_pmos w=8u l=0.13u
 xup4_3n up_b4 up4_m vss vss sg13_lv_nmos w=4u l=0.13u
 xdn4_1n down4_m kick_down down4_s vss sg13_lv_nmos w=3u l=0.13u
-xdn4_2n down4_s sel4 vss vss sg13_lv_nmos w=6u l=0.13u ng=2
+xdn4_2n down4_s sel4 vss vss sg13_lv_nmos w=3u l=0.13u
 xdn4_1p down4_m kick_down vdd vdd sg13_lv_pmos w=3u l=0.13u
 xdn4_2p down4_m sel4 vdd vdd sg13_lv_pmos w=3u l=0.13u
 xdn4_3p down4 down4_m vdd vdd sg13_lv_pmos w=6u l=0.13u

@@ -1,9 +1,12 @@
-# Picture of the drawn tunable_resistor: klayout -zz -rd gds=build/gds/tunable_resistor.gds -rd out=doc/layout_tunable_resistor.png -r layout/tunable_resistor_png.py
+# Picture of a drawn block: klayout -zz -rd gds=GDS -rd out=PNG -r layout/picture.py
 import os
 
 import klayout.lay as lay
 
-PIXELS = (900, 520)
+PIXELS = (900, 700)
+
+# marker and heater layers of the PCells, which cover the devices in solid colour
+HIDDEN = {"HeatTrans", "HeatRes", "TEXT", "Substrate", "EXTBlock", "SalBlock", "pSD", "nSD"}
 
 
 def main(gds, out):
@@ -12,16 +15,13 @@ def main(gds, out):
     view.set_config("grid-visible", "false")
     view.set_config("text-visible", "true")
     view.load_layout(gds, True)
-    properties = os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp")
-    view.load_layer_props(properties)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"))
     view.max_hier()
 
-    # Hide the PCells' marker and heater layers, which cover the devices in solid colour.
-    hidden = {"HeatTrans", "HeatRes", "TEXT", "Substrate", "EXTBlock", "SalBlock", "pSD", "nSD"}
     layers = view.begin_layers()
     while not layers.at_end():
         node = layers.current()
-        if node.source_layer >= 0 and node.name.split(".")[0] in hidden:
+        if node.source_layer >= 0 and node.name.split(".")[0] in HIDDEN:
             node.visible = False
             view.set_layer_properties(layers, node)
         layers.next()

@@ -1,10 +1,10 @@
 # Bias mirrors that could not simply be scaled
 
-The combiner's push and pull references come from the bias block, and its small mirror devices (xsn, xbnd, xin and xsp) set most of the spread of push_pull_pct. They were made larger for matching, and the first attempt kept each device's W/L and multiplied both by the same factor. On the combiner's kicks bench (schematic, tt) vbn fell from 0.547 V to 0.340 V and the pull charge from 0.262 pC to 0.060 pC.
+The combiner's push and pull references come from the bias block, and its small mirror devices (xsn, xbnd, xin and xsp) set most of the spread of push_pull_pct. We made them larger for matching, and the first try kept each device's W/L and multiplied both by the same factor. On the combiner's kicks bench (schematic, tt) vbn fell from 0.547 V to 0.340 V and the pull charge from 0.262 pC to 0.060 pC.
 
 Two properties of the sg13_lv models caused this. The NMOS threshold falls with length: a diode at 10 uA and W/L = 2 sits at 0.462 V with L = 0.5 um, 0.419 V with 1 um and 0.338 V with 6 um. So a long xbnd at the old W/L carries its current at a much lower gate voltage than the 0.5 um unit sources, which then copy only a fraction of it. The second property is that a single finger wider than about 20 um models much weaker than the same width in fingers. The old xbnm (26 um in one finger) carried 35 uA where its ratio to xsp promises 65 uA, and xbpm (13 um) carried 91 uA. The present bias currents rest on those values.
 
-The fix keeps every current and node of the old bias and fits the widths to them. Each device got its new length and a finger count that keeps fingers under about 10 um, and its width was then fitted on the operating point at tt (ngspice op, the combiner's kicks bench with its switches held on) to the old node voltage or current. The table gives the result.
+The fit keeps every current and node of the old bias and fits the widths to them. Each device got its new length and a finger count that keeps fingers under about 10 um, and its width was then fitted on the operating point at tt (ngspice op, the combiner's kicks bench with its switches held on) to the old node voltage or current. The table gives the result.
 
 | Node | Old, tt | New, tt | Old, ss_hot | New, ss_hot | Old, ff_cold | New, ff_cold |
 |---|---|---|---|---|---|---|
@@ -16,3 +16,5 @@ The fix keeps every current and node of the old bias and fits the widths to them
 | vbp | 0.330 | 0.345 | 0.185 | 0.194 | 0.499 | 0.534 |
 
 Voltages are in V. vbn and vbp were moved on purpose after the combiner's enable devices were doubled, to centre the pull charge on the push charge at tt (see the note on the push and pull spread). The others follow the old block within 1.6 % at every corner. The long devices have less drain-voltage dependence than the 1 um ones they replace, so the copy of iref in xsn (10.6 uA at tt) now reads 3.7 % higher at ss_hot and 4 % lower at ff_cold than before, and vsp and vgbuf move with it.
+
+The fitted mirrors are attempt 1 of the note on the push and pull spread. They met the combiner's row on the drawn block, but the drift of vsp and the moved vbn and vbp pulled the lower band edge of the whole transmitter at ss_hot below 3.1 GHz, so the product keeps the short mirrors for now.

@@ -8,16 +8,17 @@ An earlier drawing took every net that spans more than one routing channel to a 
 
 ## Present drawing
 
-The gating keeps the product's topology and sizes, except that the enable devices in series with the kick inputs (xup_2p and xdn_2n) are doubled. They sit on static selects, so kick_up_b and kick_down see the same gate load as before. The drawing passes each kick up through one channel per stage, which keeps every gate node of the chains inside its own unit's column and its own channel (see the note on the combiner's wiring loads for the floor plan). Extraction (`signoff extract signoff/combiner.toml`) gives the wiring capacitance below, for unit 3.
+The present drawing keeps the schematic's gating and sizes. It passes each kick up through one channel per stage, which keeps every gate node of the chains inside its own unit's column and its own channel (see the note on the combiner's wiring loads for the floor plan). Extraction (`signoff extract signoff/combiner.toml`) gives the wiring capacitance below, for unit 3.
 
 | Net | Wiring |
 |---|---|
-| NOR output (up3_m) | 7.6 fF |
-| NOR series node (up3_s) | 4.2 fF |
-| push switch gate (up_b3) | 10.0 fF |
-| NAND output (down3_m) | 7.0 fF |
-| pull switch gate (down3) | 4.8 fF |
-| kick_up_b, all units | 13.8 fF |
-| kick_down, all units | 14.2 fF |
+| NOR output (up3_m) | 7.4 fF |
+| NOR series node (up3_s) | 2.9 fF |
+| push switch gate (up_b3) | 9.9 fF |
+| NAND output (down3_m) | 6.8 fF |
+| pull switch gate (down3) | 4.7 fF |
+| kick_up_b, all units | 13.6 fF |
+| kick_down, all units | 14.1 fF |
+| tank | 20.5 fF |
 
-On the kicks bench the extracted block gives 0.304 pC of push charge and 0.304 pC of pull charge at tt, and 0.190 pC against 0.249 pC at ss_hot. In the whole transmitter the push kick stays, and the pulse at ss_hot matches the schematic product (see the note on the combiner's wiring loads for the figures).
+The push kick now survives the wiring in the whole transmitter, but at ss_hot the drawn block still moves the polarity lag past its 5 ps row (see the note on the combiner's wiring loads). The whole transmitter therefore still runs the combiner's schematic.

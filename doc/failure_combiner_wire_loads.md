@@ -7,10 +7,10 @@ The first layout of this revision kept the row-and-channel drawing of the earlie
 | Net | First drawing | Present drawing |
 |---|---|---|
 | tank | 69 fF | 20.5 fF |
-| kick_up_b | 41 fF | 13.8 fF |
-| kick_down | 57 fF | 14.2 fF |
-| NOR output (up3_m) | 13 fF | 7.6 fF |
-| push switch gate (up_b3) | 7 fF | 10 fF |
+| kick_up_b | 41 fF | 13.6 fF |
+| kick_down | 57 fF | 14.1 fF |
+| NOR output (up3_m) | 13 fF | 7.4 fF |
+| push switch gate (up_b3) | 7 fF | 9.9 fF |
 
 The kicks bench still balanced at tt, but the whole transmitter failed at ss_hot (`signoff sim signoff/hogpulse.toml pulse --corner ss_hot`, combiner extracted, with the gating and bias as they were then). The code-11 pulse fell to 171 mV against 302 mV for the schematic, the lower band edge to 3.08 GHz, the sum of a data-1 and a data-0 pulse to 9.6 dB under the pulse, and the trim table went stale. The switches of the four units were spread over the whole 80 um width, so the tank and both kick nets ran the full width in two channels each, next to other tracks at 0.24 um spacing. The extra tank capacitance pulled the band down at the corner whose capacitor code is already 0, and the slow kick edges and the loaded NOR output weakened the push kick.
 
@@ -22,18 +22,31 @@ In this floor plan kick_up_b and kick_down first lay on neighbouring tracks acro
 
 ## Whole transmitter
 
-The pulse bench was run at tt and ss_hot on the drawn combiner (`signoff sim signoff/hogpulse.toml pulse --corner tt` and `--corner ss_hot`), and at ss_hot on a clean copy of the revision it branched from, all at the trims of that revision. The tt figures of the earlier revision are those of its last CI run, which agree with the ss_hot run here.
+We ran the pulse bench at ss_hot with the drawn combiner extracted inside the whole transmitter, in scratch copies at the trims table's code 0 and 0.7425 V (`signoff sim signoff/hogpulse.toml pulse --corner ss_hot`, bank and resistor extracted too). The drawn block adds 20.5 fF to the tank, so in these runs the bank's fixed capacitor was cut from 34 to 13.5 fF to give it back.
 
-| Figure | tt, product | tt, drawn | ss_hot, product | ss_hot, drawn |
+| Run | Lower band edge | Narrow band | Lag of data 0 behind data 1 | Sum under the pulse |
 |---|---|---|---|---|
-| Peak-to-peak, code 11, mean of both polarities | 443 mV | 454 mV | 302.9 mV | 301.6 mV |
-| Peak-to-peak, code 11, lower polarity (vpp_top) | | 447.0 mV | 302.5 mV | 300.3 mV |
-| Lower band edge, wide | 3.25 GHz | 3.22 GHz | 3.142 GHz | 3.102 GHz |
-| Upper band edge, wide | 4.89 GHz | 4.81 GHz | 4.799 GHz | 4.716 GHz |
-| Bandwidth, wide, worst code | 1.51 GHz | 1.45 GHz | 1.508 GHz | 1.475 GHz |
-| Bandwidth, narrow, worst code | 1.19 GHz | 1.16 GHz | 1.244 GHz | 1.229 GHz |
-| Lag of data 0 behind data 1, worst code | +0.8 ps | -0.9 ps | -0.2 ps | -6.0 ps |
-| Sum of data 1 and data 0 under the pulse, worst code | 18.4 dB | 18.9 dB | 20.0 dB | 15.6 dB |
-| Trims still the search's choice | yes | no (code 2) | yes | no (width) |
+| product, combiner as schematic | 3.130 GHz | 1.251 GHz | -0.5 ps | 20.0 dB |
+| product, combiner drawn | 3.118 GHz | 1.279 GHz | -5.1 ps | 16.4 dB |
+| bias and gating of attempt 1 (note on the push and pull spread), combiner drawn | 3.092 GHz | 1.283 GHz | -5.6 ps | 15.9 dB |
 
-The 21 fF of tank wiring pulls the band down by about 40 MHz, which the capacitor code takes back at tt but not at ss_hot, where the code is already 0. The lag at ss_hot misses its row (5 ps). On the code-11 stream (-5.2 ps there), copies of the netlist without the push chain's wiring or without the pull chain's wiring moved it to -2.7 and -3.8 ps, and one with only the tank's wiring to -0.1 ps, so it comes from the chains' wiring as a whole rather than from one net. It stays listed as a miss.
+The drawn block puts the polarity lag past its 5 ps row at ss_hot. In an earlier run of the code-11 stream, copies of the netlist without the push chain's wiring or without the pull chain's wiring moved the lag from -5.2 to -2.7 and -3.8 ps, and one with only the tank's wiring to -0.1 ps, so it comes from the chains' wiring as a whole rather than from one net.
+
+We then tried to win the lag back on the third row's circuit by speeding or slowing the push path.
+
+| Change | Lower band edge | Narrow band | Lag |
+|---|---|---|---|
+| none | 3.092 GHz | 1.283 GHz | -5.6 ps |
+| generator's push driver xu5, 4.8u / 2.4u | 3.136 GHz | 1.248 GHz | -5.5 ps |
+| xu5, 6.4u / 3.2u | 3.064 GHz | 1.311 GHz | -6.0 ps |
+| xu5, 7.2u / 3.6u | 3.045 GHz | 1.329 GHz | -6.3 ps |
+| xu5 NMOS only, 3.4u | 3.028 GHz | 1.344 GHz | -6.2 ps |
+| NOR kick input xup_1p, 8u | 3.088 GHz | 1.287 GHz | -4.9 ps |
+| xup_1p, 10u in two fingers | 3.089 GHz | 1.300 GHz | -4.7 ps |
+| xup_1p, 12u in two fingers | 3.095 GHz | 1.301 GHz | -4.7 ps |
+| xup_1p 12u and enable xup_2p 16u | 3.087 GHz | 1.310 GHz | -4.6 ps |
+| inverter NMOS xup_3n, 5u | 3.073 GHz | 1.302 GHz | -5.4 ps |
+| xup_1p 10u and the push NAND's PMOS (xm5p, xm6p) 12u | 3.023 GHz | 1.386 GHz | -3.5 ps |
+| xup_1p 10u, xup_3n 5u and xu5 NMOS 3.2u | 2.992 GHz | 1.407 GHz | -4.1 ps |
+
+A faster NOR brings the lag back inside 5 ps, but every change that speeds the push kick also widens its spectrum at ss_hot, so the lower band edge falls below 3.1 GHz and the narrow band passes 1.3 GHz. A larger push driver in the generator loads the push NAND ahead of it and delays the kick, which makes the lag worse. No variant met both rows. At ss_hot the pulse centre sits near 3.92 GHz with the bank at code 0, so the lower band edge has almost no margin to give, and the whole transmitter keeps the combiner's schematic until the kick spacing follows the tank (see the note on the kick spacing).
