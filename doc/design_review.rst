@@ -122,3 +122,13 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - minor
      - Probe runs with vmid held by an ideal source, and with 1 nF on vsn, vsp, vbn, vbp and vgbuf, did not move it, and the node voltages just before the clock edge pointed at the kick delay's starve line (see F1).
      - pulse bench, row ``first_pulse_delay``, every corner
+   * - F11
+     - Extracted inside the whole transmitter, the drawn combiner's gate-chain wiring moves the polarity lag at ss_hot from -0.5 to -5.1 ps against the 5 ps row. It adds 20.5 fF to the tank as well.
+     - serious
+     - Not mended, so the whole transmitter still runs the combiner's schematic and the block is signed off alone. A faster push NOR won the lag back, but every such change also widened the pulse spectrum at ss_hot and put the lower band edge under 3.1 GHz (doc/failure_combiner_wire_loads.md, eleven scratch variants). The band edge there has no margin while the kick spacing does not follow the tank (F3).
+     - pulse bench at ss_hot on scratch copies with the combiner extracted; project row ``layout_combiner`` in signoff/pending
+   * - F12
+     - The combiner's push and pull charge row misses at 3 sigma on the drawn block (-6.2 to +14.6 %), mostly from the bias block's small mirrors xsn, xbnd and xin.
+     - serious
+     - Not mended. Long mirrors with fitted widths met the row (-2.8 to +2.5 %), but they moved vsp, vbn and vbp over the corners and pulled the whole transmitter's lower band edge at ss_hot to 3.096 GHz, and long mirrors for the combiner alone did so too (3.047 GHz). Both are recorded in doc/failure_combiner_push_pull_spread.md.
+     - signoff/combiner.toml, row ``push_pull_match``; pulse bench at ss_hot
