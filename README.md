@@ -35,38 +35,38 @@ The tank coil (2.0 nH), the choke (3.4 nH) and the shunt coil at rfout (2.6 nH),
 
 ## Results
 
-The figures below come from the whole CI run of this revision (commit 37c1cf2, `.ci/run` on a clean clone with an empty HOME on an 8-core machine: 28.6 minutes of wall time and 190 core-minutes, over the 150 core-minutes that a 2-core machine allows within CI's 120 minutes; the mismatch bench's 30 samples take about 40 % of it), read from its bench logs and build/signoff/hogpulse/spec/table.md. The cap_bank and tunable_resistor are simulated as their extracted netlists (capacitance only) and every other block as its schematic with estimated wire loads, so every figure is from the schematic with an extracted bank and resistor. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), sf and fs (1.2 V, 27 C). Rows that are not met are listed in signoff/pending with their reasons.
+The figures below come from the whole CI run of commit 88ee9be (`.ci/run` on a clean clone with an empty HOME on an 8-core machine that was also running three other single-threaded simulations): 17.8 minutes of wall time and 103 core-minutes (user and system time), within the 150 core-minutes that a 2-core machine allows in CI's 120 minutes. They are read from its bench logs and build/signoff/hogpulse/spec/table.md. The whole transmitter runs the extracted netlists of the cap_bank and tunable_resistor (capacitance only, parallel fingers merged into one device by `make extracted`) and the schematics of every other block with estimated wire loads, so every figure is from the schematic with an extracted bank and resistor. The combiner is drawn and signed off on its own, but the whole transmitter still runs its schematic (see the known gaps). The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), sf and fs (1.2 V, 27 C). Rows that are not met are listed in signoff/pending with their reasons.
 
 Every bench runs at the trims in benches/trims.csv, which `make trims` writes from the pulse bench's whole-range search (capacitor code for a centre nearest 4.1 GHz, then width for a 1.5 GHz band). Steady pulses are pulses in a running 100 Mpulse/s stream. Band edges are the worst over the codes and both polarities.
 
 | Figure (pulse bench) | Unit | tt | ss_hot | ff_cold | sf | fs |
 |---|---|---|---|---|---|---|
-| Capacitor code |  | 3 | 0 | 11 | 4 | 2 |
+| Capacitor code |  | 3 | 0 | 10 | 4 | 1 |
 | Width setting | V | 0.713 | 0.743 | 0.660 | 0.750 | 0.600 |
-| Lower -10 dB edge, wide | GHz | 3.25 | 3.14 | 3.26 | 3.25 | 3.28 |
-| Upper -10 dB edge, wide | GHz | 4.89 | 4.80 | 4.84 | 4.89 | 4.90 |
-| Bandwidth, wide, worst code | GHz | 1.51 | 1.51 | 1.46 | 1.49 | 1.46 |
-| Bandwidth, narrow, worst code | GHz | 1.19 | 1.24 | 1.08 | 1.16 | 1.21 |
-| Peak-to-peak, code 11 | mV | 443 | 302 | 519 | 418 | 468 |
-| Asymmetry, code 11 | % | -2.4 | -0.3 | -2.3 | -2.6 | -2.4 |
-| Asymmetry, code 10 | % | -2.6 | +0.4 | -2.6 | -2.6 | -2.5 |
-| Asymmetry, code 01 | % | -2.8 | +0.7 | -2.7 | -2.9 | -2.7 |
-| Lag of data 0 (inverted) behind data 1, worst code | ps | +0.8 | -0.2 | +2.3 | +1.2 | +0.9 |
-| Sum of data 1 and data 0 under the pulse, worst code | dB | 18.4 | 20.0 | 17.2 | 18.9 | 17.6 |
-| First pulse after 200 ns idle, delay, code 11 | ps | -0.0 | +3.2 | -0.1 | +0.1 | +0.0 |
-| First pulse after 200 ns idle, peak-to-peak, code 11 | % | +0.3 | -0.2 | -0.0 | +0.2 | +0.5 |
-| Common part under the peak below 1 GHz, worst code | dB | 47 | 47 | 46 | 46 | 48 |
+| Lower -10 dB edge, wide | GHz | 3.25 | 3.13 | 3.27 | 3.24 | 3.28 |
+| Upper -10 dB edge, wide | GHz | 4.88 | 4.79 | 4.85 | 4.87 | 4.93 |
+| Bandwidth, wide, worst code | GHz | 1.51 | 1.52 | 1.47 | 1.48 | 1.50 |
+| Bandwidth, narrow, worst code | GHz | 1.20 | 1.25 | 1.11 | 1.16 | 1.24 |
+| Peak-to-peak, code 11 | mV | 449 | 302 | 533 | 425 | 479 |
+| Asymmetry, code 11 | % | -2.0 | +0.2 | -2.2 | -2.1 | -1.8 |
+| Asymmetry, code 10 | % | -2.1 | +1.1 | -2.3 | -2.1 | -1.8 |
+| Asymmetry, code 01 | % | -2.3 | +1.5 | -2.4 | -2.4 | -1.8 |
+| Lag of data 0 (inverted) behind data 1, worst code | ps | +0.5 | -0.5 | +1.8 | +0.5 | +0.5 |
+| Sum of data 1 and data 0 under the pulse, worst code | dB | 18.7 | 20.0 | 17.6 | 19.2 | 17.8 |
+| First pulse after 200 ns idle, delay, code 11 | ps | -0.0 | -0.3 | -0.1 | -0.1 | -0.1 |
+| First pulse after 200 ns idle, peak-to-peak, code 11 | % | +0.4 | +0.0 | -0.1 | +0.2 | +0.5 |
+| Common part under the peak below 1 GHz, worst code | dB | 46 | 47 | 48 | 46 | 47 |
 
 The low-frequency estimate (`lf_common_db`) is how far the part common to a data-1 and a data-0 pulse lies under the pulse's peak spectral density below 1 GHz. It stands in for the model's PSD row until the model exists, and is reported, not bound.
 
 | Row | Limit | Result | Bench and corners |
 |---|---|---|---|
 | Bits right, 32 PRBS7 bits at 100 Mpulse/s | 32 | 32, weakest slot's correlation with the reference pair 0.96 | prbs, tt |
-| Energy per pulse, bias and reference included | at most 25 pJ | 23.9 pJ | prbs, tt |
+| Energy per pulse, bias and reference included | at most 25 pJ | 22.8 pJ | prbs, tt |
 | Bits right, burst 110100 | 6 | 6 at every corner | burst, all five |
 | Bits right with clk high for 2 ns and for 8 ns | 6 | 6 at every corner | duty, all five |
-| Worst pulse's peak-to-peak against its reference, clk high 2 ns and 8 ns | within 10 % | -2.3 % worst | duty, all five |
-| Asymmetry, mean and 3 sigma over 30 fixed-seed samples | within 6 % | mean -2.3 %, sigma 2.8 %, so -10.7 to +6.1 % (not met, pending) | mismatch, tt |
+| Worst pulse's peak-to-peak against its reference, clk high 2 ns and 8 ns | within 10 % | -2.4 % worst | duty, all five |
+| Asymmetry, mean and 3 sigma over 30 fixed-seed samples | within 6 % | mean -1.7 %, sigma 2.55 %, so -9.4 to +5.9 % (not met, pending) | mismatch, tt |
 | Planted circuit fault caught | caught | caught by the burst row | faults, every corner |
 | Random-data PSD below 1 GHz, model agreement | | not built (the model comes later) | |
 
@@ -74,25 +74,24 @@ Energy per pulse at tt, by block (prbs bench, each block's supply metered by the
 
 | Block | Energy (pJ) |
 |---|---|
-| output buffer and choke | 17.8 |
+| output buffer and choke | 16.4 |
 | bias (with the reference pin) | 2.6 |
-| impulse generator | 2.0 |
+| impulse generator | 2.3 |
 | combiner | 0.9 |
 | on/off control | 0.7 |
-| total | 23.9 |
+| total | 22.8 |
 
-The drawn blocks (signoff/cap_bank.toml and signoff/tunable_resistor.toml, extracted, tt, ss_hot and ff_cold) are DRC clean and match in LVS. The bank's trim range is at least 14.2 % of 4.1 GHz (limit 12 %) on 15,822 um2, and the resistor's width range at least 198 (limit 20) on 1,333 um2. The combiner is not drawn yet.
+The drawn blocks (signoff/cap_bank.toml, signoff/tunable_resistor.toml and signoff/combiner.toml, extracted, tt, ss_hot and ff_cold) are DRC clean and match in LVS. The bank's trim range is at least 13.2 % of 4.1 GHz (limit 12 %) on 15,822 um2, and the resistor's width range at least 198 (limit 20) on 1,333 um2. The combiner takes 9,902 um2, and its push and pull kick charge at 3 sigma of 30 tt samples spans -6.2 to +14.6 % against 3 % (not met, pending).
 
 ## Known gaps
 
-- The asymmetry row is not met. The per-block budget (doc/mismatch_budget.md) puts almost all of the spread in the impulse generator's timing path (the ramp mirror's single small diode, the kick delay's starve diode and the width ramps), not in the combiner. Those devices have not been grown yet.
-- The capacitor code lands on the ends of the bank at ss_hot and ff_cold. The pulse centre moves about 25 MHz per code, while the corners spread it by about 400 MHz, because the kick widths and spacing do not follow the tank (doc/failure_kick_spacing.md). The fix is a change of architecture that has not been reviewed or built.
-- The sum of a steady data-1 and data-0 pulse lies 17 to 20 dB under the pulse against our own 20 dB, and the first pulse after 200 ns of idle lands 3.2 ps from a steady one at ss_hot against 3 ps. Both rows are listed in signoff/pending.
-- The energy is not down to the 20 pJ we aim for. The output buffer takes about three quarters of it, and the one attempt to lower its current widened the narrow band at ss_hot (doc/failure_narrow_band.md).
-- The combiner is not drawn. A first drawing passed DRC and LVS but lost the push kick in the whole transmitter, and its locked row would miss on the bias mirrors' mismatch in any case (doc/failure_combiner_gate_wiring.md, doc/failure_combiner_push_pull_spread.md).
-- At the crossings of the specification's ranges (doc/crossings.md, run once outside CI), ss at 1.08 V and -40 C misses two binding rows of the specification. Its lower -10 dB edge is 3.02 GHz, because the bank runs out at code 0 with the centre at 3.87 GHz, and its narrow band is 1.35 GHz. The polarity lag and the first pulse's peak-to-peak miss there and at ff at 1.08 V and 85 C, the polarity sum misses at all four crossings, and the combiner's kick charge row misses at all four. The transmitter still sends all six burst bits right at every crossing.
+- The asymmetry row is not met. The per-block budget (doc/mismatch_budget.md) puts almost all of the spread in the impulse generator's timing path (the ramp mirror's single small diode, the kick delay's starve diode and the width ramps), not in the combiner. Growing the two diodes did not narrow the spread over 10 samples, and the device behind the worst samples has not been found.
+- The capacitor code lands on the end of the bank at ss_hot (code 0). The pulse centre moves about 25 MHz per code, while the corners spread it by about 400 MHz, because the kick widths and spacing do not follow the tank (doc/failure_kick_spacing.md). A shared inverter with a NAND2 per unit in the combiner passed shorter kicks at ss_hot in probe runs and cut the spread at code 7 from 370 to 234 MHz. That gating, with a new spacing and a re-centred tank, is the next step and is not built.
+- The sum of a steady data-1 and data-0 pulse lies 17.6 to 20.0 dB under the pulse against our own 20 dB. The common part lies in the first three half-cycles, whose lobes differ by up to 12 ps and 29 mV between the polarities, so the push and pull kicks still differ in shape.
+- The energy is 22.8 pJ at tt, short of the 20 pJ we aim for. The output buffer takes about three quarters of it, and the one attempt to lower its current widened the narrow band at ss_hot (doc/failure_narrow_band.md).
+- The whole transmitter runs the combiner's schematic. Extracted inside it, the drawn combiner's gate-chain wiring moves the polarity lag at ss_hot from -0.5 to -5.1 ps against our 5 ps, and every change to the push chain that won the lag back pulled the lower band edge there under 3.1 GHz (doc/failure_combiner_wire_loads.md). The combiner's own push and pull row misses on the bias mirrors' mismatch. Long mirrors met it but moved the lower band edge at ss_hot to 3.096 GHz (doc/failure_combiner_push_pull_spread.md).
+- At the crossings of the specification's ranges (doc/crossings.md, run once outside CI, combiner as schematic), ss at 1.08 V and -40 C misses two binding rows of the specification. Its lower -10 dB edge is 3.01 GHz, because the bank runs out at code 0 with the centre at 3.86 GHz, and its narrow band is 1.35 GHz. The polarity lag misses there too (-7.2 ps), the first pulse's peak-to-peak misses at ff at 1.08 V and 85 C (+1.17 %), the polarity sum misses at all four crossings, and the combiner's kick charge row misses at all four. The transmitter still sends all six burst bits right at every crossing.
 - A stream settles vmid over about a microsecond, longer than any bench runs, so the steady pulses of the benches see vmid part of the way to its settled level.
-- CI takes 190 core-minutes against the 150 that a 2-core machine allows. The 30 mismatch samples (three 32 ns runs each) and the pulse bench are the largest parts.
 - The real-number model, its rows and its planted fault do not exist yet.
 
 ## Set-up and use
@@ -104,9 +103,9 @@ The project needs ngspice, KLayout, Magic and Netgen, the sign-off tool `signoff
 
 `signoff` is the project's sign-off tool and the project depends on it. Only a last line of SIGNOFF PASS is signed off. The test command also accepts SIGNOFF OPEN, which means that every failure is on the pending list, and it prints that list first. `make test` runs `signoff run` on signoff/hogpulse.toml (the whole transmitter, kind models), signoff/cap_bank.toml, signoff/tunable_resistor.toml and signoff/combiner.toml (the drawn blocks, kind analog), and fails when any of them ends other than PASS or OPEN. `.ci/run` runs both commands.
 
-Other targets: `make layout` draws the cap_bank and tunable_resistor GDS into build/gds from IHP's PCells (layout/draw.py and one module a block), and `make trims` runs the pulse bench's whole-range trim search at every corner and writes benches/trims.csv. Rerun `make trims` after any change that moves the pulse centre or bandwidth; the pulse bench's own row `trim_table` fails in CI when the table is stale.
+Other targets: `make layout` draws the combiner, cap_bank and tunable_resistor GDS into build/gds from IHP's PCells (layout/draw.py and one module a block), `make extracted` writes their extracted netlists with parallel fingers merged (build/extracted/CELL.merged.spice, which the whole transmitter simulates), `make pictures` renders the layout pictures in doc/, and `make trims` runs the pulse bench's whole-range trim search at every corner and writes benches/trims.csv. Rerun `make trims` after any change that moves the pulse centre or bandwidth; the pulse bench's own row `trim_table` fails in CI when the table is stale.
 
-`make crossings` runs the pulse, burst and block benches once at four crossings of the supply, temperature and passive ranges, outside CI, after a trim search of its own into benches/trims_crossings.csv. It takes about 40 minutes on 3 cores and writes doc/crossings.csv, which doc/crossings.md explains.
+`make crossings` runs the pulse, burst and block benches once at four crossings of the supply, temperature and passive ranges, outside CI, after a trim search of its own into benches/trims_crossings.csv. It takes about 20 minutes on 3 cores and writes doc/crossings.csv, which doc/crossings.md explains.
 
 The raw-file reader in hogpulse/rawfile.py is our own because it has to refuse damaged files. At review, spicelib 1.6.4 read 7 of the 13 bad raw files in tests/cases without an error (backwards time, a wrong point count, extra data, NaN, inf, a cut plot and an empty file). That comparison was not repeated here.
 
@@ -123,12 +122,13 @@ The raw-file reader in hogpulse/rawfile.py is our own because it has to refuse d
 
 The stream decks run through benches/run_deck.py, which writes the corner's trims from benches/trims.csv into the run folder before ngspice starts. Steady pulses are the third and fourth of a 1010 stream (or the fifth and sixth of the pulse bench's 101010 stream). A slot's bit is decided by correlating it with the steady data-1 minus data-0 pair of a separate run at the same settings. The reference's own sign is fixed by its first half-cycle after the kick, and every slot must also reach half the median peak-to-peak of its run. Bench data is valid only from 1 ns before to 1 ns after each clock edge and carries the opposite bit outside that window, so a transmitter that samples data late sends the wrong polarity. Every simulation uses trapezoidal integration with trtol=1 and a 100 ps step limit, which gave the same peak-to-peak within 0.1 % and band edges within 4 MHz as a 4 ps limit (scratch run at tt, schematic).
 
-The planted faults are a master latch clocked on the slave's phase (tests/faults/circuit_master_phase.patch, caught by the burst row `function`) and a gate-feed via of the bank placed without its row mirror (tests/faults/layout_bank_gate.patch, caught by LVS in signoff/cap_bank.toml).
+The planted faults are a master latch clocked on the slave's phase (tests/faults/circuit_master_phase.patch, caught by the burst row `function`), a gate-feed via of the bank placed without its row mirror (tests/faults/layout_bank_gate.patch, caught by LVS in signoff/cap_bank.toml), and the combiner's source halves drawn at the full width of the schematic's device (tests/faults/layout_combiner_halves.patch, caught by LVS in signoff/combiner.toml).
 
 ## Documents
 
-- doc/pulses_tt.png: one data-1 and one data-0 pulse at each amplitude code at tt, from `make pulses`. The committed picture was made on the first circuit and has not been made again for this revision.
-- doc/layout_cap_bank.png, doc/layout_tunable_resistor.png: the drawn blocks
+- doc/pulses_tt.png: one data-1 and one data-0 pulse at each amplitude code at tt (steady pulses, bank and resistor extracted, schematic elsewhere), from `make pulses` on commit 88ee9be
+- doc/layout_combiner.png, doc/layout_cap_bank.png, doc/layout_tunable_resistor.png: the drawn blocks, from `make pictures`
+- doc/crossings.md: the crossings of the supply, temperature and passive ranges
 - doc/design_review.rst: the review findings and the runs that cover them
 - doc/tank.md: the capacitor bank and the tunable resistor
 - doc/mismatch_budget.md: the asymmetry spread by block

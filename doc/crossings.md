@@ -61,7 +61,7 @@ The pulse and burst figures come from the schematic with the extracted cap_bank 
 | resistor | width_range | at least 20 | | 392 met | 145 met | 139 met | 501 met |
 | bank | trim_range | at least 12 | % | 14.97 met | 13.22 met | 12.90 met | 15.23 met |
 
-The transmitter keeps working at every crossing. All six burst bits are right everywhere, The bank and the resistor hold their rows everywhere, and the bank's range comes closest at ss_hot_bcs (12.9 % against 12 %).
+The transmitter keeps working at every crossing. All six burst bits are right everywhere. The bank and the resistor hold their rows everywhere, and the bank's range comes closest at ss_hot_bcs (12.9 % against 12 %).
 
 ## Misses
 
