@@ -15,11 +15,11 @@ xsp vsp vsp vdd vdd sg13_lv_pmos w=22.87u l=6u ng=4  ; starve reference for the 
 
 * combiner NMOS reference
 xbnm vbn vsp vdd vdd sg13_lv_pmos w=74.92u l=6u ng=12  ; 35 uA
-xbnd vbn vbn vss vss sg13_lv_nmos w=14.4u l=10u ng=4  ; W centres the pull charge on the push charge at tt (extracted combiner)
+xbnd vbn vbn vss vss sg13_lv_nmos w=15.7u l=10u ng=4  ; W fitted to keep vbn
 
 * combiner PMOS reference
 xbpm vbp vsn vss vss sg13_lv_nmos w=167.74u l=20u ng=24  ; 91 uA
-xbpd vbp vbp vdd vdd sg13_lv_pmos w=17.4u l=2u ng=4  ; with xbnd, moves 3 % of the kick charge from push to pull
+xbpd vbp vbp vdd vdd sg13_lv_pmos w=16.4u l=2u ng=4  ; W fitted to keep vbp
 
 * buffer gate replica, one 96th of the buffer
 xgbm vgbuf vsp vdd vdd sg13_lv_pmos w=46.96u l=6u ng=8  ; 21 uA: about 2.7 mA in the buffer with the window open
