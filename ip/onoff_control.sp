@@ -40,21 +40,21 @@ xb11p ramp_b1 fire vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
 xb11s ramp_b1 starve_bias tail_b1 vss sg13_lv_nmos w=1u l=0.5u  ; 10 uA, small gate for little charge per pulse
 xb11n tail_b1 fire vss vss sg13_lv_nmos w=1u l=0.13u  ; switch
 xb11h tail_b1 fire vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; holds the tail high between pulses
-xb11c ramp_b1 vss cap_cmim w=2.7u l=2.7u  ; 11 fF
+xb11c ramp_b1 vss cap_cmim w=1.9u l=1.9u  ; 5.4 fF
 xb12p late_b1 ramp_b1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; unit sense inverter
 xb12n late_b1 ramp_b1 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xb21p ramp_b2 late_b1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
 xb21s ramp_b2 starve_bias tail_b2 vss sg13_lv_nmos w=1u l=0.5u  ; 10 uA, small gate for little charge per pulse
 xb21n tail_b2 late_b1 vss vss sg13_lv_nmos w=1u l=0.13u  ; switch
 xb21h tail_b2 late_b1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; holds the tail high between pulses
-xb21c ramp_b2 vss cap_cmim w=2.7u l=2.7u  ; 11 fF
+xb21c ramp_b2 vss cap_cmim w=1.9u l=1.9u  ; 5.4 fF
 xb22p late_b2 ramp_b2 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; unit sense inverter
 xb22n late_b2 ramp_b2 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xb31p ramp_b3 late_b2 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; fast reset
 xb31s ramp_b3 starve_bias tail_b3 vss sg13_lv_nmos w=1u l=0.5u  ; 10 uA, small gate for little charge per pulse
 xb31n tail_b3 late_b2 vss vss sg13_lv_nmos w=1u l=0.13u  ; switch
 xb31h tail_b3 late_b2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u  ; holds the tail high between pulses
-xb31c ramp_b3 vss cap_cmim w=1.9u l=1.9u  ; 5.4 fF: closes 3.3 ns after the kick at ff_cold, 3.9 ns at tt, for less buffer charge
+xb31c ramp_b3 vss cap_cmim w=1.4u l=1.4u  ; 3 fF: closes about 3 ns after the kick at tt, where the wide pulse is 40 dB down, for less buffer charge
 xb32p done ramp_b3 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; unit sense inverter
 xb32n done ramp_b3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 xb4p done_b done vdd vdd sg13_lv_pmos w=1u l=0.13u
