@@ -100,7 +100,7 @@ The plan was reviewed twice before design work, by hand calculation on the speci
    * - F6
      - 23.4 pJ at tt against the plan's 18.3 pJ.
      - serious
-     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. The output buffer takes about three quarters, and a lower buffer current widened the narrow band at ss_hot (doc/failure_narrow_band.md). The window now closes 3.3 ns after the kick at ff_cold and 3.9 ns at tt instead of 3.6 and 4.2 ns, which saves about 1.2 pJ of buffer charge. The stiffer vmid divider adds 0.6 pJ, and the 40 uA starve diode of F1 0.2 pJ.
+     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. The output buffer takes about three quarters, and a lower buffer current widened the narrow band at ss_hot (doc/failure_narrow_band.md). The window first closed 3.9 ns after the kick at tt instead of 4.2 ns, which saved about 1.2 pJ of buffer charge, and now closes about 3 ns after it, where the wide pulse has fallen 41 dB below its peak and the narrow one 25 dB (CI run of 88ee9be at tt). That took the close delay's three ramp capacitors from 11, 11 and 5.4 fF to 5.4, 5.4 and 3 fF and brought the prbs bench from 22.8 to 19.8 pJ at tt in a scratch run before the bias change of F12. The stiffer vmid divider adds 0.6 pJ, and the 40 uA starve diode of F1 0.2 pJ.
      - prbs bench, row ``energy`` and figures ``energy_*_pj``
    * - F7
      - CI took 44 minutes and 300 core-minutes against an aim of 30 minutes and 150 core-minutes.
@@ -128,7 +128,7 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - Not mended, so the whole transmitter still runs the combiner's schematic and the block is signed off alone. A faster push NOR won the lag back, but every such change also widened the pulse spectrum at ss_hot and put the lower band edge under 3.1 GHz (doc/failure_combiner_wire_loads.md, eleven scratch variants). The band edge there has no margin while the kick spacing does not follow the tank (F3).
      - pulse bench at ss_hot on scratch copies with the combiner extracted; project row ``layout_combiner`` in signoff/pending
    * - F12
-     - The combiner's push and pull charge row misses at 3 sigma on the drawn block (-6.2 to +14.6 %), mostly from the bias block's small mirrors xsn, xbnd and xin.
+     - The combiner's push and pull charge row missed at 3 sigma on the drawn block (-6.2 to +14.6 %), mostly from the bias block's small mirrors xsn, xbnd and xin.
      - serious
-     - Not mended. Long mirrors with fitted widths met the row (-2.8 to +2.5 %), but they moved vsp, vbn and vbp over the corners and pulled the whole transmitter's lower band edge at ss_hot to 3.096 GHz, and long mirrors for the combiner alone did so too (3.047 GHz). Both are recorded in doc/failure_combiner_push_pull_spread.md.
-     - signoff/combiner.toml, row ``push_pull_match``; pulse bench at ss_hot
+     - Long mirrors with widths fitted to the old node voltages at tt, and the combiner's pull sources widened from 17 to 17.8 um to centre the row (-2.7 to +2.1 %). Two earlier attempts, which also doubled the push enable or moved vbn and vbp, met or nearly met the row but pulled the whole transmitter's lower band edge at ss_hot under 3.1 GHz (doc/failure_combiner_push_pull_spread.md).
+     - signoff/combiner.toml, row ``push_pull_match``; pulse bench, every corner

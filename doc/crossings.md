@@ -1,6 +1,6 @@
 # Corner crossings
 
-The signed-off corners put every slow factor together (ss_hot: ss transistors, 1.08 V, 85 C, slow passives) and every fast one together (ff_cold: ff, 1.32 V, -40 C, fast passives). The specification's supply range of 1.08 to 1.32 V and temperature range of -40 to 85 C also allow corners in between, where the factors pull against each other. We ran the whole transmitter's pulse and burst benches and each block's own shortest bench once at four such crossings, outside CI, with `make crossings`. Every figure below comes from the run at commit 3a03e03, whose circuits are those of 4aa90a3 (earlier window close, 40 uA kick-delay starve diode). The header of doc/crossings.csv says "with uncommitted changes" because the run itself rewrites benches/trims_crossings.csv. The combiner was still its schematic in that run.
+The signed-off corners put every slow factor together (ss_hot: ss transistors, 1.08 V, 85 C, slow passives) and every fast one together (ff_cold: ff, 1.32 V, -40 C, fast passives). The specification's supply range of 1.08 to 1.32 V and temperature range of -40 to 85 C also allow corners in between, where the factors pull against each other. We ran the whole transmitter's pulse and burst benches and each block's own shortest bench once at four such crossings, outside CI, with `make crossings`. Every figure below comes from the run at commit 3a03e03, whose circuits are those of 4aa90a3 (earlier window close, 40 uA kick-delay starve diode). The header of doc/crossings.csv says "with uncommitted changes" because the run itself rewrites benches/trims_crossings.csv. The combiner was still its schematic in that run, and the bias mirrors, the combiner's pull sources and the window's close delay changed after it, so the figures are those of the earlier circuit.
 
 ## Corners
 

@@ -10,11 +10,9 @@ The fit keeps every current and node of the old bias and fits the widths to them
 |---|---|---|---|---|---|---|
 | vsn | 0.419 | 0.419 | 0.453 | 0.453 | 0.389 | 0.387 |
 | vsp | 0.600 | 0.600 | 0.451 | 0.443 | 0.758 | 0.765 |
-| vgbuf | 0.691 | 0.691 | 0.727 | 0.735 | 0.664 | 0.658 |
+| vgbuf | 0.691 | 0.691 | 0.727 | 0.734 | 0.664 | 0.658 |
 | vmid | 0.600 | 0.600 | 0.540 | 0.540 | 0.660 | 0.660 |
-| vbn | 0.547 | 0.566 | 0.595 | 0.626 | 0.504 | 0.507 |
-| vbp | 0.330 | 0.345 | 0.185 | 0.194 | 0.499 | 0.534 |
+| vbn | 0.547 | 0.547 | 0.595 | 0.605 | 0.504 | 0.492 |
+| vbp | 0.330 | 0.330 | 0.185 | 0.184 | 0.499 | 0.521 |
 
-Voltages are in V. vbn and vbp were moved on purpose after the combiner's enable devices were doubled, to centre the pull charge on the push charge at tt (see the note on the push and pull spread). The others follow the old block within 1.6 % at every corner. The long devices have less drain-voltage dependence than the 1 um ones they replace, so the copy of iref in xsn (10.6 uA at tt) now reads 3.7 % higher at ss_hot and 4 % lower at ff_cold than before, and vsp and vgbuf move with it.
-
-The fitted mirrors are attempt 1 of the note on the push and pull spread. They met the combiner's row on the drawn block, but the drift of vsp and the moved vbn and vbp pulled the lower band edge of the whole transmitter at ss_hot below 3.1 GHz, so the product keeps the short mirrors for now.
+Voltages are in V. Every node follows the old block at tt, and within 22 mV at the other corners. The long devices have less drain-voltage dependence than the 1 um ones they replace, so the copy of iref in xsn (10.6 uA at tt) reads 3.7 % higher at ss_hot and 4 % lower at ff_cold than before, and vsp and vgbuf move with it. The vsp drift speeds the timing blocks at ss_hot, which turned out to help the pulse spectrum there (see the note on the push and pull spread).
