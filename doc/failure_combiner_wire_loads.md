@@ -29,8 +29,9 @@ We ran the pulse bench at ss_hot with the drawn combiner extracted inside the wh
 | product, combiner as schematic | 3.130 GHz | 1.251 GHz | -0.5 ps | 20.0 dB |
 | product, combiner drawn | 3.118 GHz | 1.279 GHz | -5.1 ps | 16.4 dB |
 | bias and gating of attempt 1 (note on the push and pull spread), combiner drawn | 3.092 GHz | 1.283 GHz | -5.6 ps | 15.9 dB |
+| present bias and shorter close delay, combiner drawn | 3.167 GHz | 1.252 GHz | -5.5 ps | 16.1 dB |
 
-The drawn block puts the polarity lag past its 5 ps row at ss_hot. In an earlier run of the code-11 stream, copies of the netlist without the push chain's wiring or without the pull chain's wiring moved the lag from -5.2 to -2.7 and -3.8 ps, and one with only the tank's wiring to -0.1 ps, so it comes from the chains' wiring as a whole rather than from one net.
+The drawn block puts the polarity lag past its 5 ps row at ss_hot, with every bias tried so far. In an earlier run of the code-11 stream, copies of the netlist without the push chain's wiring or without the pull chain's wiring moved the lag from -5.2 to -2.7 and -3.8 ps, and one with only the tank's wiring to -0.1 ps, so it comes from the chains' wiring as a whole rather than from one net.
 
 We then tried to win the lag back on the third row's circuit by speeding or slowing the push path.
 
