@@ -98,15 +98,15 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - The testbench fixture gives .nodeset values for the two bistable latches (doc/failure_operating_point.md). rshunt stays in the sign-off options.
      - every bench's operating point at every corner and sample
    * - F6
-     - 23.4 pJ at tt against the plan's 18.3 pJ.
+     - 23.4 pJ at tt against the plan's 18.3 pJ, and above our aim of 20 pJ.
      - serious
-     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. The output buffer takes about three quarters, and a lower buffer current widened the narrow band at ss_hot (doc/failure_narrow_band.md). The window first closed 3.9 ns after the kick at tt instead of 4.2 ns, which saved about 1.2 pJ of buffer charge, and now closes about 3 ns after it, where the wide pulse has fallen 41 dB below its peak and the narrow one 25 dB (CI run of 88ee9be at tt). That took the close delay's three ramp capacitors from 11, 11 and 5.4 fF to 5.4, 5.4 and 3 fF and brought the prbs bench from 22.8 to 19.8 pJ at tt in a scratch run before the bias change of F12. The stiffer vmid divider adds 0.6 pJ, and the 40 uA starve diode of F1 0.2 pJ.
+     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. The output buffer takes about three quarters, and a lower buffer current widened the narrow band at ss_hot (doc/failure_narrow_band.md). The window first closed 3.9 ns after the kick at tt instead of 4.2 ns, which saved about 1.2 pJ of buffer charge, and now closes about 3 ns after it, where the wide pulse has fallen 41 dB below its peak and the narrow one 25 dB (CI run of 88ee9be at tt). That took the close delay's three ramp capacitors from 11, 11 and 5.4 fF to 5.4, 5.4 and 3 fF and brought the energy at tt from 22.8 to 19.7 pJ (CI run of 2a020a6), with every pulse-bench row that was met before still met at every corner. The stiffer vmid divider adds 0.6 pJ, and the 40 uA starve diode of F1 0.2 pJ.
      - prbs bench, row ``energy`` and figures ``energy_*_pj``
    * - F7
      - CI took 44 minutes and 300 core-minutes against an aim of 30 minutes and 150 core-minutes.
      - serious
      - Trapezoidal integration with trtol=1 and a 100 ps step limit, which keeps the step small only where the pulse rings (peak-to-peak within 0.1 % and band edges within 4 MHz of a 4 ps limit, scratch run at tt), shorter idle stretches, and a pulse bench that checks the table's trims instead of searching. That still took 190 core-minutes, because Magic writes each finger of the bank's fifteen switches as a device of its own (330 of the transmitter's 610 transistors). The whole transmitter now runs the drawn blocks' netlists with parallel fingers merged into one device with a multiplier (hogpulse/netlist.py, ``make extracted``), which halves every run. On the pulse bench at ss_hot every band, bandwidth and peak-to-peak figure agreed within 0.03 % with the unmerged netlist, and the timing figures within 0.7 ps.
-     - the README's timing of the last whole CI run (88ee9be: 17.8 minutes and 103 core-minutes on 8 cores)
+     - the README's timing of the last whole CI run (2a020a6: 16.5 minutes and 100 core-minutes on 8 cores)
    * - F8
      - At the crossings of the specification's ranges, ss at 1.08 V and -40 C misses the lower band edge (3.02 GHz) and the narrow band (1.35 GHz), because the bank runs out at code 0 there, and the polarity sum, lag and first-pulse peak-to-peak miss at some crossings.
      - serious

@@ -4,4 +4,4 @@ Two changes made to re-centre the bank and to save energy widened the narrow-set
 
 The data-0 pulse is the wider one. Single runs at ss_hot, code 0 and width 0 V (scratch decks of the whole transmitter, first two pulses) gave 1.32 and 1.44 GHz for the data-1 and data-0 pulse with both changes, 1.26 and 1.31 GHz with the coil alone restored, and 1.21 and 1.27 GHz with the buffer current restored as well. The part of each pulse that both polarities share, mostly the buffer's switching transient through the output network, adds to one polarity's spectrum below the band and takes from the other's. A smaller coil and a weaker buffer both make the ringing smaller beside that transient.
 
-Both changes are undone. The coil is 2.0 nH with its 20 fF wire load, and the replica carries 21 uA again. The energy saving has to come from elsewhere, and the polarity_sum row (the common part 15 to 18 dB under the pulse) points at the same transient.
+Both changes are undone. The coil is 2.0 nH with its 20 fF wire load, and the replica carries 21 uA again. The energy saving came later from a shorter window instead. The buffer now switches off about 3 ns after the kick, and the energy at tt fell from 22.8 to 19.7 pJ (see the design review's energy row). The polarity_sum row (the common part 15 to 18 dB under the pulse) points at the same transient.
