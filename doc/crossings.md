@@ -1,6 +1,6 @@
 # Corner crossings
 
-The signed-off corners put every slow factor together (ss_hot: ss transistors, 1.08 V, 85 C, slow passives) and every fast one together (ff_cold: ff, 1.32 V, -40 C, fast passives). The specification's supply range of 1.08 to 1.32 V and temperature range of -40 to 85 C also allow corners in between, where the factors pull against each other. We ran the whole transmitter's pulse and burst benches and each block's own shortest bench once at four such crossings, outside CI, with `make crossings`. Every figure below comes from the run at commit 3a03e03, whose circuits are those of 4aa90a3 (earlier window close, 40 uA kick-delay starve diode). The header of doc/crossings.csv says "with uncommitted changes" because the run itself rewrites benches/trims_crossings.csv. The combiner was still its schematic in that run, and the bias mirrors, the combiner's pull sources and the window's close delay changed after it, so the figures are those of the earlier circuit.
+The signed-off corners put every slow factor together (ss_hot: ss transistors, 1.08 V, 85 C, slow passives) and every fast one together (ff_cold: ff, 1.32 V, -40 C, fast passives). The specification's supply range of 1.08 to 1.32 V and temperature range of -40 to 85 C also allow corners in between, where the factors pull against each other. We ran the whole transmitter's pulse and burst benches and each block's own shortest bench once at four such crossings, outside CI, with `make crossings`. Every figure below comes from the run at commit 7ac07ba, whose circuits are those of 2a020a6 (long bias mirrors, pull sources centred, window closing about 3 ns after the kick). The header of doc/crossings.csv says "with uncommitted changes" because the run itself rewrites benches/trims_crossings.csv. The whole transmitter ran the combiner's schematic, as in CI, and the combiner's own bench ran its extracted netlist.
 
 ## Corners
 
@@ -31,35 +31,35 @@ These are `signoff sim` runs, which signoff itself marks as not a sign-off. They
 
 | Corner | Capacitor code | Width (V) | Pulse centre (GHz) |
 |---|---|---|---|
-| ss_cold | 0 | 0.608 | 3.862 |
-| ff_hot | 10 | 0.810 | 4.104 |
-| ss_hot_bcs | 2 | 0.810 | 4.091 |
-| ff_cold_wcs | 3 | 0.536 | 4.114 |
+| ss_cold | 0 | 0.608 | 3.910 |
+| ff_hot | 10 | 0.810 | 4.103 |
+| ss_hot_bcs | 3 | 0.878 | 4.105 |
+| ff_cold_wcs | 2 | 0.536 | 4.107 |
 
 The centres are those of the search's single pulses at the chosen capacitor code, amplitude code 11 and width at vdd (pulse bench, extracted bank and resistor).
 
 ## Results
 
-The pulse and burst figures come from the schematic with the extracted cap_bank and tunable_resistor. The bank and resistor figures are from their extracted netlists, and the combiner's from its schematic, because it was not drawn yet at that commit. The limits are the specification's and our own rows of the signed-off configurations, unchanged. The combiner's figure is the worst end of mean plus or minus 3 sigma over 30 fixed-seed samples.
+The pulse and burst figures come from the schematic with the extracted cap_bank and tunable_resistor. The bank, resistor and combiner figures are from their extracted netlists. The limits are the specification's and our own rows of the signed-off configurations, unchanged. The combiner's figure is the worst end of mean plus or minus 3 sigma over 30 fixed-seed samples.
 
 | Bench | Row | Limit | Unit | ss_cold | ff_hot | ss_hot_bcs | ff_cold_wcs |
 |---|---|---|---|---|---|---|---|
-| pulse | band_low | at least 3.1 | GHz | 3.009 missed | 3.310 met | 3.248 met | 3.223 met |
-| pulse | band_high | at most 5.1 | GHz | 4.715 met | 4.849 met | 4.872 met | 4.866 met |
-| pulse | bw_wide | at least 1.4 | GHz | 1.543 met | 1.469 met | 1.490 met | 1.490 met |
-| pulse | bw_narrow | at most 1.3 | GHz | 1.346 missed | 1.115 met | 1.248 met | 1.180 met |
-| pulse | vpp_top | at least 250 | mV | 303.5 met | 277.9 met | 312.1 met | 525.8 met |
-| pulse | asym_corners | stretch, no limit | % | +11.74 | -8.03 | +5.84 | -2.43 |
+| pulse | band_low | at least 3.1 | GHz | 3.066 missed | 3.311 met | 3.263 met | 3.217 met |
+| pulse | band_high | at most 5.1 | GHz | 4.744 met | 4.877 met | 4.890 met | 4.885 met |
+| pulse | bw_wide | at least 1.4 | GHz | 1.512 met | 1.457 met | 1.477 met | 1.529 met |
+| pulse | bw_narrow | at most 1.3 | GHz | 1.298 met | 1.142 met | 1.209 met | 1.225 met |
+| pulse | vpp_top | at least 250 | mV | 299.4 met | 299.6 met | 320.4 met | 536.9 met |
+| pulse | asym_corners | stretch, no limit | % | +9.34 | -7.19 | +3.11 | -1.85 |
 | pulse | trim_table | at most 0 | | 0 met | 0 met | 0 met | 0 met |
-| pulse | first_pulse_delay | -3 to 3 | ps | -0.29 met | -0.01 met | -0.08 met | -0.11 met |
-| pulse | first_pulse_vpp | -1 to 1 | % | -0.583 met | 1.169 missed | 0.948 met | -0.456 met |
-| pulse | polarity_lag | -5 to 5 | ps | -7.19 missed | -4.40 met | -1.33 met | 2.68 met |
-| pulse | polarity_sum | at least 20 | dB | 12.21 missed | 14.05 missed | 19.65 missed | 15.70 missed |
-| pulse | cap_code_margin | 1 to 14 | | 0 missed | 10 met | 2 met | 3 met |
+| pulse | first_pulse_delay | -3 to 3 | ps | -0.31 met | +0.05 met | -0.25 met | -0.00 met |
+| pulse | first_pulse_vpp | -1 to 1 | % | -0.18 met | +1.43 missed | +0.95 met | -0.36 met |
+| pulse | polarity_lag | -5 to 5 | ps | -7.20 missed | -6.72 missed | +1.27 met | +1.41 met |
+| pulse | polarity_sum | at least 20 | dB | 12.22 missed | 12.23 missed | 19.43 missed | 15.73 missed |
+| pulse | cap_code_margin | 1 to 14 | | 0 missed | 10 met | 3 met | 2 met |
 | burst | function | at least 6 | bits | 6 met | 6 met | 6 met | 6 met |
-| kicks | push_pull_match | -3 to 3 | % | -97.7 missed | 14.6 missed | -85.1 missed | 38.2 missed |
+| kicks | push_pull_match | -3 to 3 | % | -80.0 missed | -9.1 missed | -84.5 missed | +23.0 missed |
 | resistor | width_range | at least 20 | | 392 met | 145 met | 139 met | 501 met |
-| bank | trim_range | at least 12 | % | 14.97 met | 13.22 met | 12.90 met | 15.23 met |
+| bank | trim_range | at least 12 | % | 14.96 met | 13.22 met | 12.89 met | 15.23 met |
 
 The transmitter keeps working at every crossing. All six burst bits are right everywhere. The bank and the resistor hold their rows everywhere, and the bank's range comes closest at ss_hot_bcs (12.9 % against 12 %).
 
@@ -67,13 +67,13 @@ The transmitter keeps working at every crossing. All six burst bits are right ev
 
 The following rows are missed at a crossing. No circuit was changed for them.
 
-- At ss_cold the pulse centre is 3.86 GHz even at capacitor code 0, the top of the bank, so the search stops there (cap_code_margin) and the lower -10 dB edge of the wide pulse falls to 3.01 GHz against the specification's 3.1 GHz. The narrow band is 1.35 GHz against the specification's 1.3 GHz (worst at amplitude code 01). Both are binding rows of the specification. The kicks come later and further apart than at ss_hot. In the first run's burst reference the second kick follows the first by 114 ps (data 1) and 203 ps (data 0) at ss_cold, against 86 ps and 171 ps at ss_hot (50 % crossings of kick_down and kick_up_b, ss_hot from a scratch burst run at the signed-off trims). This is the kick spacing problem of doc/failure_kick_spacing.md, and it is worse at ss_cold than at ss_hot. We expect the rise of the gates' thresholds in the cold to be the cause, but it has not been traced further.
-- The polarity lag misses at ss_cold (-7.19 ps) against 5 ps, and comes close at ff_hot (-4.40 ps).
-- The first pulse after 200 ns of idle misses its 1 % peak-to-peak row at ff_hot (+1.17 %). In the first run, before the earlier window close, it also missed at ss_cold.
-- The sum of a steady data-1 and data-0 pulse misses at every crossing, from 12.2 dB at ss_cold to 19.65 dB at ss_hot_bcs, against 20 dB. It already misses at the signed-off corners and stands in signoff/pending.
-- The combiner's push and pull kick charges miss their 3 % row at every crossing. At the ss crossings the push kick carries less than half the pull kick's charge (0.073 to 0.097 pC against 0.175 to 0.213 pC at ss_cold over the 30 samples). The row misses at tt too and stands in signoff/pending, and it is judged at tt alone in CI. A scratch run of the same bench with 30 samples at the signed-off ss_hot and ff_cold gave -84 to -51 % and +10 to +37 %, so the crossings do not cause this spread.
-- The process-corner asymmetry, a stretch row that is reported and not bound, reaches +11.7 % at ss_cold and -8.0 % at ff_hot, against -2.4 to +1.5 % at the signed-off corners.
+- At ss_cold the pulse centre is 3.91 GHz even at capacitor code 0, the top of the bank, so the search stops there (cap_code_margin) and the lower -10 dB edge of the wide pulse falls to 3.07 GHz against the specification's 3.1 GHz. That is a binding row of the specification. The narrow band is 1.298 GHz, just inside its 1.3 GHz. The kicks come later and further apart than at ss_hot. In an earlier run's burst reference the second kick followed the first by 114 ps (data 1) and 203 ps (data 0) at ss_cold, against 86 ps and 171 ps at ss_hot (50 % crossings of kick_down and kick_up_b). This is the kick spacing problem of doc/failure_kick_spacing.md, and it is worse at ss_cold than at ss_hot. We expect the rise of the gates' thresholds in the cold to be the cause, but it has not been traced further.
+- The polarity lag misses at both supply and temperature crossings, -7.20 ps at ss_cold and -6.72 ps at ff_hot, against 5 ps. Both sit at 1.08 V.
+- The first pulse after 200 ns of idle misses its 1 % peak-to-peak row at ff_hot (+1.43 %).
+- The sum of a steady data-1 and data-0 pulse misses at every crossing, from 12.2 dB at ss_cold and ff_hot to 19.4 dB at ss_hot_bcs, against 20 dB. It already misses at the signed-off corners and stands in signoff/pending.
+- The combiner's push and pull kick charges miss their 3 % row at every crossing, although the row is met at tt. The row's figure is the mean plus or minus 3 sigma, and the mean parts from zero over the corners because the PMOS unit sources run in triode and the two gate chains stretch the kicks differently (doc/failure_combiner_push_pull_spread.md). At the ss crossings the push kick carries far less charge than the pull kick.
+- The process-corner asymmetry, a stretch row that is reported and not bound, reaches +9.3 % at ss_cold and -7.2 % at ff_hot, against -2.4 to -1.7 % at the signed-off corners.
 
 ## Run time
 
-Measured on the shared 8-core machine while other simulations were running, with at most 3 cores for this target. The trim search took 9.7 minutes of wall time and the benches after it 8.5 minutes, 18.2 minutes in all, or about 55 core-minutes. The first run of the target, before the whole transmitter used the merged netlists of the drawn blocks, took 39.5 minutes and about 95 core-minutes.
+Measured on the shared 8-core machine while other simulations were running, with at most 3 cores for this target. The trim search took 10.1 minutes of wall time and the benches after it 11.3 minutes, 21.4 minutes in all, or about 60 core-minutes.
