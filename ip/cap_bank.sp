@@ -2,9 +2,9 @@
 .subckt cap_bank tank cap3 cap2 cap1 cap0 vss
 
 * fixed part
-* The drawn bank puts about 40 fF of wiring on the tank, so the fixed part shrank from
-* 140 fF (10u x 9.2u) to keep the extracted capacitance of every code where it was.
-xfix tank vss cap_cmim w=4.7u l=4.7u  ; 34 fF: extracted bank 452 fF at code 0, 678 fF at code 15
+* The drawn bank puts about 40 fF of wiring on the tank and the drawn combiner 20.5 fF, so the
+* fixed part shrank from 140 fF (10u x 9.2u) to keep the tank's capacitance at every code where it was.
+xfix tank vss cap_cmim w=2.95u l=2.95u  ; 13.5 fF
 
 * switched units
 * Bit N is 2^N copies of one unit: a cap_cmim grounded through an NMOS switch, whose gate

@@ -27,7 +27,7 @@ xn_sel4 sel4 sel4_b vss vss sg13_lv_nmos w=0.5u l=0.13u
 xpsrc1 p1 gp1 vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4  ; about 0.55 mA at vbp, long L for matching
 xpsw1 tank up_b1 p1 vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xnsw1 tank down1 n1 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xnsrc1 n1 gn1 vss vss sg13_lv_nmos w=17.8u l=0.5u ng=2  ; about 0.58 mA at vbn, W centres the pull charge on the push charge at tt (extracted)
+xnsrc1 n1 gn1 vss vss sg13_lv_nmos w=17.85u l=0.5u ng=2  ; about 0.58 mA at vbn, W centres the pull charge on the push charge at tt (extracted)
 xtgpn1 vbp sel1 gp1 vss sg13_lv_nmos w=1u l=0.13u
 xtgpp1 vbp sel1_b gp1 vdd sg13_lv_pmos w=1u l=0.13u
 xoffp1 gp1 sel1 vdd vdd sg13_lv_pmos w=1u l=0.13u  ; holds the source off when the unit is unused
@@ -53,7 +53,7 @@ xdn1_3n down1 down1_m vss vss sg13_lv_nmos w=3u l=0.13u
 xpsrc2 p2 gp2 vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4
 xpsw2 tank up_b2 p2 vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xnsw2 tank down2 n2 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xnsrc2 n2 gn2 vss vss sg13_lv_nmos w=17.8u l=0.5u ng=2
+xnsrc2 n2 gn2 vss vss sg13_lv_nmos w=17.85u l=0.5u ng=2
 xtgpn2 vbp sel1 gp2 vss sg13_lv_nmos w=1u l=0.13u
 xtgpp2 vbp sel1_b gp2 vdd sg13_lv_pmos w=1u l=0.13u
 xoffp2 gp2 sel1 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -79,7 +79,7 @@ xdn2_3n down2 down2_m vss vss sg13_lv_nmos w=3u l=0.13u
 xpsrc3 p3 gp3 vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4
 xpsw3 tank up_b3 p3 vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xnsw3 tank down3 n3 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xnsrc3 n3 gn3 vss vss sg13_lv_nmos w=17.8u l=0.5u ng=2
+xnsrc3 n3 gn3 vss vss sg13_lv_nmos w=17.85u l=0.5u ng=2
 xtgpn3 vbp sel3 gp3 vss sg13_lv_nmos w=1u l=0.13u
 xtgpp3 vbp sel3_b gp3 vdd sg13_lv_pmos w=1u l=0.13u
 xoffp3 gp3 sel3 vdd vdd sg13_lv_pmos w=1u l=0.13u
@@ -105,7 +105,7 @@ xdn3_3n down3 down3_m vss vss sg13_lv_nmos w=3u l=0.13u
 xpsrc4 p4 gp4 vdd vdd sg13_lv_pmos w=30u l=0.5u ng=4
 xpsw4 tank up_b4 p4 vdd sg13_lv_pmos w=16u l=0.13u ng=4
 xnsw4 tank down4 n4 vss sg13_lv_nmos w=8u l=0.13u ng=2
-xnsrc4 n4 gn4 vss vss sg13_lv_nmos w=17.8u l=0.5u ng=2
+xnsrc4 n4 gn4 vss vss sg13_lv_nmos w=17.85u l=0.5u ng=2
 xtgpn4 vbp sel4 gp4 vss sg13_lv_nmos w=1u l=0.13u
 xtgpp4 vbp sel4_b gp4 vdd sg13_lv_pmos w=1u l=0.13u
 xoffp4 gp4 sel4 vdd vdd sg13_lv_pmos w=1u l=0.13u

@@ -15,9 +15,11 @@ UNITS = "1234"
 # so the three lower rows pass each kick upwards through one channel per stage: the gating
 # inputs in channel 0, the first gates' outputs in channel 1, the switch gates in channel 2 and
 # the tank with the source nodes in channel 3. Each group is P or N devices behind one tap.
+# The kick-input gates sit at the outer ends of the first row's groups, so no push node faces a
+# pull node across a device gap.
 UNIT_ROWS = [
-    [("p", ["xup{u}_2p", "xup{u}_1p", "xdn{u}_1p", "xdn{u}_2p"]),
-     ("n", ["xup{u}_1n", "xup{u}_2n", "xdn{u}_1n", "xdn{u}_2n"])],
+    [("p", ["xup{u}_1p", "xup{u}_2p", "xdn{u}_2p", "xdn{u}_1p"]),
+     ("n", ["xup{u}_2n", "xup{u}_1n", "xdn{u}_2n", "xdn{u}_1n"])],
     [("p", ["xup{u}_3p", "xdn{u}_3p"]),
      ("n", ["xup{u}_3n", "xdn{u}_3n"])],
 ]
@@ -49,6 +51,20 @@ SOURCE_NODES = [f"{side}{u}" for side in "pn" for u in UNITS]
 # empty track on either side, because neighbouring tracks at the minimum space added about 13 fF
 # apiece and coupled the two kicks into each other.
 ISOLATED = ["kick_up_b", "kick_down", "tank"]
+
+# A push net and a pull net never take neighbouring tracks where their spans overlap, and the
+# static code selects lie between the two kick inputs. The chains' edges meet in one order for
+# data 1 and in the other for data 0, so coupling between them acts as a load that depends on the
+# data bit. About 32 fF of it put the polarity lag at -5 ps at ss_hot.
+CHAIN_MARGIN = 1000
+
+
+def chain_of(net):
+    if net == "kick_up_b" or net.startswith("up"):
+        return "push"
+    if net == "kick_down" or net.startswith("down"):
+        return "pull"
+    return None
 
 # grid in nm
 PITCH = 500
@@ -281,25 +297,37 @@ def draw_rows(layout, top, cells, offsets):
                 spans[key] = (min(left, spine_x[net_of(key)]), max(right, spine_x[net_of(key)]))
         lower = {t[2] for t in below[index]}
         upper = {t[2] for t in above[index]}
-        count = 0
+        occupants = []    # per track: left end, right end and chain of each net on it
+
+        def fits(k, left, right):
+            return all(other_right + 600 + TRACK_GAP + WIRE <= left or right + 600 + TRACK_GAP + WIRE <= other_left
+                       for other_left, other_right, _ in occupants[k])
+
+        def faces_other_chain(k, left, right, chain):
+            return chain is not None and any(
+                other not in (None, chain) and other_left < right + CHAIN_MARGIN and left < other_right + CHAIN_MARGIN
+                for j in (k - 1, k + 1) if 0 <= j < len(occupants) for other_left, other_right, other in occupants[j])
+
         for group in (lower - upper, lower & upper, upper - lower):
-            ends = []
-            for key in sorted(group, key=lambda n: (n not in ISOLATED, spans[n][0], n)):
+            # the group starts with the chain already on the track below it
+            first = len(occupants)
+            below_chains = {chain for *_, chain in occupants[-1]} if occupants else set()
+            rank = {"pull": 0, None: 1, "push": 2} if "pull" in below_chains else {"push": 0, None: 1, "pull": 2}
+            for key in sorted(group, key=lambda n: (rank[chain_of(net_of(n))], n not in ISOLATED, spans[n][0], n)):
                 left, right = spans[key]
+                chain = chain_of(net_of(key))
                 if key in ISOLATED:
-                    ends += [FULL, None, FULL]
-                    k = len(ends) - 2
+                    occupants += [[(-FULL, FULL, None)], [(-FULL, FULL, chain)], [(-FULL, FULL, None)]]
+                    k = len(occupants) - 2
                 else:
-                    for k, end in enumerate(ends):
-                        if end + TRACK_GAP + WIRE <= left - 300:
-                            break
-                    else:
-                        k = len(ends)
-                        ends.append(None)
-                ends[k] = FULL if key in ISOLATED else right + 300
-                track_of[(index, key)] = count + k
-            count += len(ends)
-        channel_tracks.append(count)
+                    k = first
+                    while (k < len(occupants) and not fits(k, left, right)) or faces_other_chain(k, left, right, chain):
+                        k += 1
+                    while len(occupants) <= k:
+                        occupants.append([])
+                    occupants[k].append((left, right, chain))
+                track_of[(index, key)] = k
+        channel_tracks.append(len(occupants))
 
     # vertical placement
     tracks = {}
