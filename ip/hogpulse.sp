@@ -34,7 +34,8 @@ lshunt rfout shunt_coil 2.6n
 rshunt shunt_coil vss 5.58
 cshunt_hot rfout vss 40f
 
-* wire loads, estimated
+* top-level wires between the blocks, estimated
+* The top level is not drawn. The drawn blocks' own wiring comes from their extracted netlists.
 cw_tank tank vss 20f
 cw_drain drain vss 15f
 cw_kick_up kick_up_b vss 10f
