@@ -100,13 +100,13 @@ The plan was reviewed twice before design work, by hand calculation on the speci
    * - F6
      - 23.4 pJ at tt against the plan's 18.3 pJ, and above our aim of 20 pJ.
      - serious
-     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. The output buffer takes about three quarters, and a lower buffer current widened the narrow band at ss_hot (doc/failure_narrow_band.md). The window first closed 3.9 ns after the kick at tt instead of 4.2 ns, which saved about 1.2 pJ of buffer charge, and now closes about 3 ns after it, where the wide pulse has fallen 41 dB below its peak and the narrow one 25 dB (CI run of 88ee9be at tt). That took the close delay's three ramp capacitors from 11, 11 and 5.4 fF to 5.4, 5.4 and 3 fF and brought the energy at tt from 22.8 to 19.7 pJ (CI run of 2a020a6), with every pulse-bench row that was met before still met at every corner. The stiffer vmid divider adds 0.6 pJ, and the 40 uA starve diode of F1 0.2 pJ.
+     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. The output buffer takes about three quarters, and a lower buffer current widened the narrow band at ss_hot (doc/failure_narrow_band.md). The window first closed 3.9 ns after the kick at tt instead of 4.2 ns, which saved about 1.2 pJ of buffer charge, and now closes about 3 ns after it, where the wide pulse has fallen 41 dB below its peak and the narrow one 25 dB (CI run of 88ee9be at tt). That took the close delay's three ramp capacitors from 11, 11 and 5.4 fF to 5.4, 5.4 and 3 fF and brought the energy at tt from 22.8 to 19.7 pJ (CI run of 2a020a6, 19.9 pJ with the extracted combiner in 57615c5), with every pulse-bench row that was met before still met at every corner. The stiffer vmid divider adds 0.6 pJ, and the 40 uA starve diode of F1 0.2 pJ.
      - prbs bench, row ``energy`` and figures ``energy_*_pj``
    * - F7
      - CI took 44 minutes and 300 core-minutes against an aim of 30 minutes and 150 core-minutes.
      - serious
      - Trapezoidal integration with trtol=1 and a 100 ps step limit, which keeps the step small only where the pulse rings (peak-to-peak within 0.1 % and band edges within 4 MHz of a 4 ps limit, scratch run at tt), shorter idle stretches, and a pulse bench that checks the table's trims instead of searching. That still took 190 core-minutes, because Magic writes each finger of the bank's fifteen switches as a device of its own (330 of the transmitter's 610 transistors). The whole transmitter now runs the drawn blocks' netlists with parallel fingers merged into one device with a multiplier (hogpulse/netlist.py, ``make extracted``), which halves every run. On the pulse bench at ss_hot every band, bandwidth and peak-to-peak figure agreed within 0.03 % with the unmerged netlist, and the timing figures within 0.7 ps.
-     - the README's timing of the last whole CI run (2a020a6: 16.5 minutes and 100 core-minutes on 8 cores)
+     - the README's timing of the last whole CI run (57615c5: 15.5 minutes and 88 core-minutes on 8 cores)
    * - F8
      - At the crossings of the specification's ranges, ss at 1.08 V and -40 C misses the lower band edge (3.02 GHz in the first run, 3.07 GHz on the present circuit), because the bank runs out at code 0 there, and the polarity sum, lag and first-pulse peak-to-peak miss at some crossings. The narrow band missed there too in the first run (1.35 GHz) and now lies just inside (1.298 GHz).
      - serious
@@ -123,10 +123,10 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - Probe runs with vmid held by an ideal source, and with 1 nF on vsn, vsp, vbn, vbp and vgbuf, did not move it, and the node voltages just before the clock edge pointed at the kick delay's starve line (see F1).
      - pulse bench, row ``first_pulse_delay``, every corner
    * - F11
-     - Extracted inside the whole transmitter, the drawn combiner's gate-chain wiring moves the polarity lag at ss_hot from -0.5 to -5.1 ps against the 5 ps row. It adds 20.5 fF to the tank as well.
+     - Extracted inside the whole transmitter, the drawn combiner moved the polarity lag at ss_hot from -0.5 to -5.2 ps against the 5 ps row, and its 20.5 fF of tank wiring pulled the band down.
      - serious
-     - Not mended, so the whole transmitter still runs the combiner's schematic and the block is signed off alone. A faster push NOR won the lag back, but every such change also widened the pulse spectrum at ss_hot and put the lower band edge under 3.1 GHz (doc/failure_combiner_wire_loads.md, eleven scratch variants). The band edge there has no margin while the kick spacing does not follow the tank (F3).
-     - pulse bench at ss_hot on scratch copies with the combiner extracted; project row ``layout_combiner`` in signoff/pending
+     - A faster push chain did not help, because the cause was coupling between the push and pull chains, which loads them differently for the two data values. The routing keeps push and pull nets off neighbouring tracks, with the code selects between the kick inputs, which cut that coupling from 31.6 to 8.6 fF and put the lag at -1.7 ps. The bank's fixed capacitor gives back the tank wiring (doc/failure_combiner_wire_loads.md).
+     - pulse bench, row ``polarity_lag`` and the band rows, every corner, combiner extracted
    * - F12
      - The combiner's push and pull charge row missed at 3 sigma on the drawn block (-6.2 to +14.6 %), mostly from the bias block's small mirrors xsn, xbnd and xin.
      - serious

@@ -1,6 +1,6 @@
 # Corner crossings
 
-The signed-off corners put every slow factor together (ss_hot: ss transistors, 1.08 V, 85 C, slow passives) and every fast one together (ff_cold: ff, 1.32 V, -40 C, fast passives). The specification's supply range of 1.08 to 1.32 V and temperature range of -40 to 85 C also allow corners in between, where the factors pull against each other. We ran the whole transmitter's pulse and burst benches and each block's own shortest bench once at four such crossings, outside CI, with `make crossings`. Every figure below comes from the run at commit 7ac07ba, whose circuits are those of 2a020a6 (long bias mirrors, pull sources centred, window closing about 3 ns after the kick). The header of doc/crossings.csv says "with uncommitted changes" because the run itself rewrites benches/trims_crossings.csv. The whole transmitter ran the combiner's schematic, as in CI, and the combiner's own bench ran its extracted netlist.
+The signed-off corners put every slow factor together (ss_hot: ss transistors, 1.08 V, 85 C, slow passives) and every fast one together (ff_cold: ff, 1.32 V, -40 C, fast passives). The specification's supply range of 1.08 to 1.32 V and temperature range of -40 to 85 C also allow corners in between, where the factors pull against each other. We ran the whole transmitter's pulse and burst benches and each block's own shortest bench once at four such crossings, outside CI, with `make crossings`. Every figure below comes from the run at commit 7ac07ba, whose circuits are those of 2a020a6 (long bias mirrors, pull sources centred, window closing about 3 ns after the kick). The header of doc/crossings.csv says "with uncommitted changes" because the run itself rewrites benches/trims_crossings.csv. The whole transmitter ran the combiner's schematic, as CI did at that commit, and the combiner's own bench ran its extracted netlist. Since then the whole transmitter runs the extracted combiner, whose routing and pull sources changed after the run, and the bank's fixed capacitor shrank to make up for the combiner's tank wiring, so these figures are not yet of the present circuit.
 
 ## Corners
 

@@ -6,9 +6,9 @@ The combiner passes each kick to a unit through two gates, so the unit fires onl
 
 An earlier drawing took every net that spans more than one routing channel to a Metal4 spine at the left edge of the block. The NOR output of each unit then carried about 100 fF of wire, and the extracted block gave no push charge at all. With spines placed next to their own devices the NOR output still carried 27 fF and the push switch gate 37 fF, and the extracted block gave 0.060 pC of push charge against 0.225 pC of pull charge at tt (block bench "kicks", code 11). That drawing re-sized the gating to an inverter and a NAND2 on the push side, which balanced the block bench at tt but cut the code-11 pulse of the whole transmitter at ss_hot from about 310 mV to 122 to 166 mV even on the schematic. It was set aside.
 
-## Present drawing
+## Second drawing
 
-The present drawing keeps the schematic's gating and sizes. It passes each kick up through one channel per stage, which keeps every gate node of the chains inside its own unit's column and its own channel (see the note on the combiner's wiring loads for the floor plan). Extraction (`signoff extract signoff/combiner.toml`) gives the wiring capacitance below, for unit 3.
+The second drawing keeps the schematic's gating and sizes. It passes each kick up through one channel per stage, which keeps every gate node of the chains inside its own unit's column and its own channel (see the note on the combiner's wiring loads for the floor plan). Extraction (`signoff extract signoff/combiner.toml`) gave the wiring capacitance below, for unit 3, before the routing change for the chains' coupling.
 
 | Net | Wiring |
 |---|---|
@@ -21,4 +21,4 @@ The present drawing keeps the schematic's gating and sizes. It passes each kick 
 | kick_down, all units | 14.1 fF |
 | tank | 20.5 fF |
 
-The push kick now survives the wiring in the whole transmitter, but at ss_hot the drawn block still moves the polarity lag past its 5 ps row (see the note on the combiner's wiring loads). The whole transmitter therefore still runs the combiner's schematic.
+The push kick now survives the wiring in the whole transmitter. The coupling between the push and pull chains then moved the polarity lag at ss_hot, which the present routing mends (see the note on the combiner's wiring loads, which also gives the present wiring).

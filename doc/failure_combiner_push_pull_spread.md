@@ -7,7 +7,8 @@ The combiner's own row asks the push and pull kicks at code 11 to agree within 3
 | short mirrors, extracted | +4.2 %, 3.45 %, -6.2 to +14.6 % |
 | attempt 1 (long mirrors, enables doubled, vbn and vbp moved), extracted | -0.1 %, 0.89 %, -2.8 to +2.5 % |
 | attempt 2 (long mirrors for the combiner only, enables doubled), extracted | -0.2 %, 1.11 %, -3.5 to +3.1 % |
-| present (long mirrors at the old nodes, pull sources 17.8 um), extracted | -0.3 %, 0.80 %, -2.7 to +2.1 % |
+| long mirrors at the old nodes, pull sources 17.8 um, second drawing, extracted | -0.3 %, 0.80 %, -2.7 to +2.1 % |
+| present (pull sources 17.85 um, present drawing), extracted | -0.1 %, 0.75 %, -2.3 to +2.2 % |
 
 ## Mismatch
 
@@ -36,7 +37,11 @@ Attempt 1 also doubled the enable devices in series with the kick inputs (xup_2p
 
 At ss_hot the capacitor code is already 0 and the pulse centre lies near 3.9 GHz, so the lower band edge follows the spectrum of the kicks themselves. We read that spectrum from scratch decks of the generator, on/off control, combiner and bias with the tank held at vdd/2 at ss_hot, with vsp, vbn and vbp forced by ideal sources one at a time. The doubled push enable tilted the excitation down by about 2.2 dB (a 9 um enable still by 1.3 dB), while vbn 30 mV higher or vbp 9 mV higher did almost nothing. The long xsp drifts 8 mV lower at ss_hot than the short one, which speeds the timing blocks there and helps by about 0.9 dB. This ranked the three runs above in the same order as the pulse bench.
 
-So the present bias keeps the long mirrors of attempt 1 with their vsp drift, refits xbnd and xbpd to put vbn and vbp back where the short mirrors had them at tt, and leaves the enable devices at their first sizes. The row is then centred by the combiner's own pull sources (xnsrc, 17 to 17.8 um), which makes the pull side stronger and shortens no kick.
+So the present bias keeps the long mirrors of attempt 1 with their vsp drift, refits xbnd and xbpd to put vbn and vbp back where the short mirrors had them at tt, and leaves the enable devices at their first sizes. The row is then centred by the combiner's own pull sources (xnsrc, 17 to 17.85 um), which makes the pull side stronger and shortens no kick. The routing change for the chains' coupling (see the note on the combiner's wiring loads) moved the row to +3.13 % at its upper end, and the last 0.05 um centred it again.
+
+## Margin
+
+The row's margin is thin, and part of what a run shows comes from the draw rather than the circuit. Shuffling the order of the device lines in one extracted netlist gives each device other random numbers, and over such shuffles the 30-sample sigma moved between 0.80 and 1.06 % (scratch kicks-bench runs outside the sign-off tool). On the netlist before the routing change two of three shuffles missed the row, and on the present one one of three. Most of the spread comes from the push NOR's series PMOS, chiefly the kick input xup_1p. Larger gating devices would make the row robust but load the generator's drivers, and they have not been tried.
 
 ## Corners
 

@@ -4,7 +4,7 @@
 
 The first layout of this revision kept the row-and-channel drawing of the earlier attempt. Every unit's gating devices sat in one long N row and one long P row, with the switches in their own rows, a Metal3 channel between rows and a Metal4 spine for each net that met more than one channel. Tracks were shared between nets whose spans did not overlap, so the channels were far thinner than before. The block was DRC and LVS clean. Extraction (`signoff extract signoff/combiner.toml`) gave the wiring capacitance in the first column of the table.
 
-| Net | First drawing | Present drawing |
+| Net | First drawing | Second drawing |
 |---|---|---|
 | tank | 69 fF | 20.5 fF |
 | kick_up_b | 41 fF | 13.6 fF |
@@ -14,7 +14,7 @@ The first layout of this revision kept the row-and-channel drawing of the earlie
 
 The kicks bench still balanced at tt, but the whole transmitter failed at ss_hot (`signoff sim signoff/hogpulse.toml pulse --corner ss_hot`, combiner extracted, with the gating and bias as they were then). The code-11 pulse fell to 171 mV against 302 mV for the schematic, the lower band edge to 3.08 GHz, the sum of a data-1 and a data-0 pulse to 9.6 dB under the pulse, and the trim table went stale. The switches of the four units were spread over the whole 80 um width, so the tank and both kick nets ran the full width in two channels each, next to other tracks at 0.24 um spacing. The extra tank capacitance pulled the band down at the corner whose capacitor code is already 0, and the slow kick edges and the loaded NOR output weakened the push kick.
 
-## Present drawing
+## Floor plan
 
 The present drawing passes each kick up through one channel per stage. The first gates of each unit (NOR and NAND) sit in a row whose gates face down into the channel of the kick inputs and whose drains face up into the next channel, where the inverters' gates come down to meet them. The inverters hand on to the switch gates in the same way, and the eight switches sit together in the middle of the next row, so the tank spans 25 um of a single channel. Ports that stay in one channel are labelled on their own track, and only the rails and the code selects use spines in the field at the left edge. The sources follow in a common-centroid row above the switches.
 
@@ -50,4 +50,30 @@ We then tried to win the lag back on the third row's circuit by speeding or slow
 | xup_1p 10u and the push NAND's PMOS (xm5p, xm6p) 12u | 3.023 GHz | 1.386 GHz | -3.5 ps |
 | xup_1p 10u, xup_3n 5u and xu5 NMOS 3.2u | 2.992 GHz | 1.407 GHz | -4.1 ps |
 
-A faster NOR brings the lag back inside 5 ps, but every change that speeds the push kick also widens its spectrum at ss_hot, so the lower band edge falls below 3.1 GHz and the narrow band passes 1.3 GHz. A larger push driver in the generator loads the push NAND ahead of it and delays the kick, which makes the lag worse. No variant met both rows. At ss_hot the pulse centre sits near 3.92 GHz with the bank at code 0, so the lower band edge has almost no margin to give, and the whole transmitter keeps the combiner's schematic until the kick spacing follows the tank (see the note on the kick spacing).
+A faster NOR brings the lag back inside 5 ps, but every change that speeds the push kick also widens its spectrum at ss_hot, so the lower band edge falls below 3.1 GHz and the narrow band passes 1.3 GHz. A larger push driver in the generator loads the push NAND ahead of it and delays the kick, which makes the lag worse. No variant met both rows, because the slow push chain was not the cause.
+
+## Coupling between the chains
+
+A data-1 pulse meets the chains' edges in one order and a data-0 pulse in the other, so any coupling between a push net and a pull net loads each chain differently for the two data values. The second drawing had 31.6 fF of such coupling inside the block. On the extracted block at ss_hot the first push kick of a data-0 pulse reached the switch 20 ps shorter than the second push kick of a data-1 pulse (142 against 162 ps), while the schematic showed no difference. With only that coupling moved to ground in a copy of the netlist, the code-01 stream at ss_hot gave a lag of +0.4 ps instead of -5.2 ps and an asymmetry of -0.7 % instead of +4.1 %. The pair of kick inputs was the most sensitive, with 2.7 fF worth about 2.8 ps of lag.
+
+The present drawing keeps push and pull nets off neighbouring tracks wherever their spans overlap, puts the code selects between kick_up_b and kick_down, and places the kick-input gates at the outer ends of the first gating row's groups. That leaves 8.6 fF of push-to-pull coupling. Its wiring, again for unit 3, is given below.
+
+| Net | Present drawing |
+|---|---|
+| tank | 20.5 fF |
+| kick_up_b | 14.5 fF |
+| kick_down | 11.8 fF |
+| NOR output (up3_m) | 7.6 fF |
+| push switch gate (up_b3) | 10.1 fF |
+| NAND output (down3_m) | 5.6 fF |
+| pull switch gate (down3) | 4.7 fF |
+
+| Run (pulse bench at ss_hot, combiner extracted) | Lower band edge | Narrow band | Lag |
+|---|---|---|---|
+| second drawing, old trims | 3.153 GHz | 1.252 GHz | -5.2 ps |
+| push and pull nets apart (13.1 fF of coupling left), code-01 stream only | 3.136 GHz | | -4.3 ps |
+| and the selects between the kick inputs, N row reordered (10.1 fF), code-01 stream only | 3.141 GHz | | -2.0 ps |
+| and push on the lower tracks (8.6 fF) | 3.175 GHz | 1.234 GHz | -1.8 ps |
+| present, pull sources re-centred, trims searched again | 3.175 GHz | 1.234 GHz | -1.7 ps |
+
+The whole transmitter now runs the extracted combiner, and the bank's fixed capacitor gives back its 20.5 fF of tank wiring (see the note on the tank). The figures at every corner are in the README.

@@ -53,6 +53,7 @@ Three changes have been measured against the row so far. The first is in the pro
 | 1 | Local starve diodes and tails held high in both timing blocks (the pulse-history repair) | whole `signoff run`, 30 samples, 37c1cf2 | -2.3 %, 2.8 % | -10.7 to +6.1 % |
 | 2 | Ramp mirror diode xk1n grown from one 0.5u x 0.3u finger to four, with 40 uA from a 16u x 1u xk1p, ramp currents unchanged | `signoff sim ... mismatch --samples 10`, scratch copy | +0.8 %, 2.6 % | |
 | 3 | As 2, and the starve diode xk2n doubled to two 1u x 0.5u fingers at 40 uA | as 2 | +1.3 %, 3.2 % | |
-| present | Attempt 1 with the later changes to the window close, attempt 3's starve diode and the long bias mirrors | whole `signoff run`, 30 samples, 2a020a6 | -1.5 %, 2.41 % | -8.7 to +5.7 % |
+| 2a020a6 | Attempt 1 with the later changes to the window close, attempt 3's starve diode and the long bias mirrors | whole `signoff run`, 30 samples | -1.5 %, 2.41 % | -8.7 to +5.7 % |
+| present | As 2a020a6, with the drawn combiner extracted in the whole transmitter | whole `signoff run`, 30 samples, 57615c5 | -1.4 %, 1.67 % | -6.4 to +3.6 % |
 
-Attempts 2 and 3 ran on samples 1 to 10 with reltol 3e-4, against -1.0 % and 2.9 % for the same ten samples in attempt 1's run. Sample 5 stays the largest (+6.4 % in attempt 1, +6.7 and +8.2 % here), so the larger diodes did not remove what drives it, and with ten samples a sigma is only known to about -27 % and +65 %. The extra 30 uA of each would have cost about 0.4 pJ a pulse. The starve diode of attempt 3 (xk2n in two fingers, with xk2p at 16u x 1u for 40 uA) later went into the product to settle the kick delay's starve line at ss_hot (see the note on the pulse history), so the row's present figure includes it. Attempt 2 also moved the pulse at ss_hot (pulse bench, scratch copy): the lower band edge fell from 3.14 to 3.07 GHz, below the specification's 3.1 GHz, and the narrow band widened from 1.24 to 1.29 GHz. Why was not looked into. The row stays open after these three attempts. The next step is to find the device behind samples 5 and 12 by moving one device group at a time out of the draw on those two seeds, and to take the nominal offset of about -2 % out of the mean. Where that offset comes from has not been shown.
+The extracted combiner also changes the order of the devices in the netlist, which gives every device other random numbers for the same seed, so part of the fall from 2.41 to 1.67 % sigma may come from the draw rather than the circuit. It has not been separated. Attempts 2 and 3 ran on samples 1 to 10 with reltol 3e-4, against -1.0 % and 2.9 % for the same ten samples in attempt 1's run. Sample 5 stays the largest (+6.4 % in attempt 1, +6.7 and +8.2 % here), so the larger diodes did not remove what drives it, and with ten samples a sigma is only known to about -27 % and +65 %. The extra 30 uA of each would have cost about 0.4 pJ a pulse. The starve diode of attempt 3 (xk2n in two fingers, with xk2p at 16u x 1u for 40 uA) later went into the product to settle the kick delay's starve line at ss_hot (see the note on the pulse history), so the row's present figure includes it. Attempt 2 also moved the pulse at ss_hot (pulse bench, scratch copy): the lower band edge fell from 3.14 to 3.07 GHz, below the specification's 3.1 GHz, and the narrow band widened from 1.24 to 1.29 GHz. Why was not looked into. The row stays open after these three attempts. The next step is to find the device behind samples 5 and 12 by moving one device group at a time out of the draw on those two seeds, and to take the nominal offset of about -2 % out of the mean. Where that offset comes from has not been shown.

@@ -24,7 +24,7 @@ The drawn bank is built from one unit, a 40 fF cap_cmim with its 110 um switch a
 
 | Device | Type | Size | Purpose |
 |--------|------|------|---------|
-| xfix | cap_cmim | 4.7u x 4.7u (about 34 fF) | Fixed part, small because the drawn wiring adds about 40 fF |
+| xfix | cap_cmim | 2.95u x 2.95u (about 13.5 fF) | Fixed part, small because the drawn bank's wiring adds about 40 fF and the drawn combiner's 20.5 fF |
 | unit capacitors | cap_cmim | 4u x 6.5u (40 fF), 15 in all | Binary units of 1, 2, 4 and 8 |
 | unit switches | sg13_lv_nmos | l=0.13u, w=110u ng=22, 15 in all | Unit switches, 5 um fingers |
 | unit gate feeds | rhigh | w=0.5u l=40u (120 kohm), 15 in all | Gate feeds |
