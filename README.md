@@ -90,7 +90,7 @@ The drawn blocks (signoff/cap_bank.toml, signoff/tunable_resistor.toml and signo
 - The asymmetry row is not met, if only just (-6.4 % at the lower end). The per-block budget (doc/mismatch_budget.md) puts almost all of the spread in the impulse generator's timing path (the ramp mirror's single small diode, the kick delay's starve diode and the width ramps), not in the combiner. Growing the two diodes did not narrow the spread over 10 samples, and the device behind the worst samples has not been found.
 - The capacitor code lands on the end of the bank at ss_hot (code 0). The pulse centre moves about 25 MHz per code, while the corners spread it by about 400 MHz, because the kick widths and spacing do not follow the tank (doc/failure_kick_spacing.md). A shared inverter with a NAND2 per unit in the combiner passed shorter kicks at ss_hot in probe runs and cut the spread at code 7 from 370 to 234 MHz. That gating, with a new spacing and a re-centred tank, is the next step and is not built.
 - The sum of a steady data-1 and data-0 pulse lies 17.6 to 21.6 dB under the pulse against our own 20 dB, and misses at tt, ff_cold and fs. The common part lies in the first three half-cycles, whose lobes differ by up to 12 ps and 29 mV between the polarities, so the push and pull kicks still differ in shape.
-- At the crossings of the specification's ranges (doc/crossings.md, run once outside CI, on the circuit of commit 57615c5), ss at 1.08 V and -40 C misses a binding row of the specification. Its lower -10 dB edge is 3.07 GHz, because the bank runs out at code 0 with the centre at 3.91 GHz. The polarity lag misses at both 1.08 V crossings (-7.2 ps at ss and -40 C, -6.7 ps at ff and 85 C), the first pulse's peak-to-peak misses at ff at 1.08 V and 85 C (+1.43 %), the polarity sum misses at all four crossings, and the combiner's kick charge row misses at all four because its mean parts from zero over the corners. The transmitter still sends all six burst bits right at every crossing.
+- At the crossings of the specification's ranges (doc/crossings.md, run once outside CI, on the circuit of commit 57615c5), ss at 1.08 V and -40 C misses two binding rows of the specification. Its lower -10 dB edge is 3.08 GHz, because the bank runs out at code 0 with the centre at 3.88 GHz, and its narrow band is 1.305 GHz. The polarity lag misses there too (-7.05 ps), the polarity sum misses at three of the four crossings, and the combiner's kick charge row misses at all four because its mean parts from zero over the corners. The transmitter still sends all six burst bits right at every crossing.
 - A stream settles vmid over about a microsecond, longer than any bench runs, so the steady pulses of the benches see vmid part of the way to its settled level.
 - The real-number model, its rows and its planted fault do not exist yet.
 
