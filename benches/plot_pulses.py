@@ -29,7 +29,7 @@ def main():
         axis.grid(True, alpha=0.3)
     axes[0].legend(loc="upper right")
     axes[-1].set_xlabel("time after the clock edge (ns)")
-    figure.suptitle("Steady pulses at rfout into 50 ohm, tt\n(bank and resistor extracted, schematic elsewhere)", fontsize=11)
+    figure.suptitle("Steady pulses at rfout into 50 ohm, tt\n(combiner, bank and resistor extracted, schematic elsewhere)", fontsize=11)
     figure.tight_layout()
     output.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(output, dpi=90)

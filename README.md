@@ -126,7 +126,7 @@ The planted faults are a master latch clocked on the slave's phase (tests/faults
 
 ## Documents
 
-- doc/pulses_tt.png: one data-1 and one data-0 pulse at each amplitude code at tt (steady pulses, bank and resistor extracted, schematic elsewhere), from `make pulses` on the circuit of commit 57615c5
+- doc/pulses_tt.png: one data-1 and one data-0 pulse at each amplitude code at tt (steady pulses, combiner, bank and resistor extracted, schematic elsewhere), from `make pulses` on the circuit of commit 57615c5
 - doc/layout_combiner.png, doc/layout_cap_bank.png, doc/layout_tunable_resistor.png: the drawn blocks, from `make pictures`
 - doc/crossings.md: the crossings of the supply, temperature and passive ranges
 - doc/design_review.rst: the review findings and the runs that cover them
