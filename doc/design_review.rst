@@ -106,7 +106,7 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - CI took 44 minutes and 300 core-minutes against an aim of 30 minutes and 150 core-minutes.
      - serious
      - Trapezoidal integration with trtol=1 and a 100 ps step limit, which keeps the step small only where the pulse rings (peak-to-peak within 0.1 % and band edges within 4 MHz of a 4 ps limit, scratch run at tt), shorter idle stretches, and a pulse bench that checks the table's trims instead of searching. That still took 190 core-minutes, because Magic writes each finger of the bank's fifteen switches as a device of its own (330 of the transmitter's 610 transistors). The whole transmitter now runs the drawn blocks' netlists with parallel fingers merged into one device with a multiplier (hogpulse/netlist.py, ``make extracted``), which halves every run. On the pulse bench at ss_hot every band, bandwidth and peak-to-peak figure agreed within 0.03 % with the unmerged netlist, and the timing figures within 0.7 ps.
-     - the README's timing of the last whole CI run (57615c5: 15.5 minutes and 88 core-minutes on 8 cores)
+     - the README's timing of the last whole CI run (44862bc: 14.5 minutes and 94 core-minutes on 8 cores)
    * - F8
      - At the crossings of the specification's ranges, ss at 1.08 V and -40 C misses the lower band edge (3.02 GHz in the first run, 3.08 GHz on the present circuit), because the bank runs out at code 0 there, and the polarity sum, lag and first-pulse peak-to-peak miss at some crossings. The narrow band misses there too (1.35 GHz in the first run, 1.305 GHz now).
      - serious
