@@ -100,7 +100,7 @@ The plan was reviewed twice before design work, by hand calculation on the speci
    * - F6
      - 23.4 pJ at tt against the plan's 18.3 pJ, and above our aim of 20 pJ.
      - serious
-     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. The output buffer takes about three quarters, and a lower buffer current widened the narrow band at ss_hot (doc/failure_narrow_band.md). The window first closed 3.9 ns after the kick at tt instead of 4.2 ns, which saved about 1.2 pJ of buffer charge, and now closes about 3 ns after it, where the wide pulse has fallen 41 dB below its peak and the narrow one 25 dB (CI run of 88ee9be at tt). That took the close delay's three ramp capacitors from 11, 11 and 5.4 fF to 5.4, 5.4 and 3 fF and brought the energy at tt from 22.8 to 19.7 pJ (CI run of 2a020a6, 19.9 pJ with the extracted combiner in 57615c5), with every pulse-bench row that was met before still met at every corner. The stiffer vmid divider adds 0.6 pJ, and the 40 uA starve diode of F1 0.2 pJ.
+     - The testbench fixture meters each block's supply, and the prbs bench prints each block's share. The output buffer takes about three quarters, and a lower buffer current widened the narrow band at ss_hot (doc/failure_narrow_band.md). The window first closed 3.9 ns after the kick at tt instead of 4.2 ns, which saved about 1.2 pJ of buffer charge, and now closes about 3 ns after it, where the wide pulse has fallen 41 dB below its peak and the narrow one 25 dB (CI run of 88ee9be at tt). That took the close delay's three ramp capacitors from 11, 11 and 5.4 fF to 5.4, 5.4 and 3 fF and brought the energy at tt from 22.8 to 19.7 pJ (CI run of 2a020a6, 19.9 pJ with the extracted combiner in 57615c5), with every band, bandwidth, peak-to-peak, lag and first-pulse row still met at every corner. The polarity sum at ss_hot, met at 20.0 dB before, fell to 19.0 dB in that run (it is pending at other corners) and is 21.6 dB with the extracted combiner. The stiffer vmid divider adds 0.6 pJ, and the 40 uA starve diode of F1 0.2 pJ.
      - prbs bench, row ``energy`` and figures ``energy_*_pj``
    * - F7
      - CI took 44 minutes and 300 core-minutes against an aim of 30 minutes and 150 core-minutes.

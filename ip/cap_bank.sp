@@ -3,8 +3,8 @@
 
 * fixed part
 * The drawn bank puts about 40 fF of wiring on the tank and the drawn combiner 20.5 fF, so the
-* fixed part shrank from 140 fF (10u x 9.2u) to keep the tank's capacitance at every code where it was.
-xfix tank vss cap_cmim w=2.95u l=2.95u  ; 13.5 fF
+* fixed part shrank from 140 fF (10u x 9.2u) to give that capacitance back.
+xfix tank vss cap_cmim w=2.95u l=2.95u  ; 13.5 fF: the earlier 34 fF less the combiner's 20.5 fF
 
 * switched units
 * Bit N is 2^N copies of one unit: a cap_cmim grounded through an NMOS switch, whose gate

@@ -81,7 +81,7 @@ Energy per pulse at tt, by block (prbs bench, each block's supply metered by the
 | on/off control | 0.6 |
 | total | 19.9 |
 
-The buffer draws its current only while the window is open. The window opens on the clock edge and closes about 3 ns after the kick, where the wide pulse has fallen about 41 dB below its peak.
+The buffer draws its current only while the window is open. The window opens on the clock edge and closes about 3 ns after the kick, where the wide pulse has fallen about 41 dB below its peak. The close time was read from the buffer's metered current in a scratch prbs run at tt, and the 41 dB from the pulse bench's tt run in the CI run of 88ee9be.
 
 The drawn blocks (signoff/cap_bank.toml, signoff/tunable_resistor.toml and signoff/combiner.toml, extracted, tt, ss_hot and ff_cold) are DRC clean and match in LVS, and each ends SIGNOFF PASS. The bank's trim range is at least 13.7 % of 4.1 GHz (limit 12 %) on 15,822 um2, the resistor's width range at least 198 (limit 20) on 1,333 um2, and the combiner's push and pull kick charge at code 11 lies within -2.3 to +2.2 % at 3 sigma of 30 tt samples (limit 3 %) on 10,013 um2. That row's margin is thin (doc/failure_combiner_push_pull_spread.md).
 

@@ -33,7 +33,7 @@ Attempt 1 also doubled the enable devices in series with the kick inputs (xup_2p
 | short mirrors | 3.130 GHz | 1.251 GHz | -0.5 ps |
 | attempt 1 | 3.096 GHz | 1.267 GHz | +0.5 ps |
 | attempt 2 | 3.047 GHz | 1.315 GHz | +0.1 ps |
-| present | 3.181 GHz | 1.196 GHz | +0.7 ps |
+| fitted mirrors at the old nodes, pull sources 17.8 um (the product's bias) | 3.181 GHz | 1.196 GHz | +0.7 ps |
 
 At ss_hot the capacitor code is already 0 and the pulse centre lies near 3.9 GHz, so the lower band edge follows the spectrum of the kicks themselves. We read that spectrum from scratch decks of the generator, on/off control, combiner and bias with the tank held at vdd/2 at ss_hot, with vsp, vbn and vbp forced by ideal sources one at a time. The doubled push enable tilted the excitation down by about 2.2 dB (a 9 um enable still by 1.3 dB), while vbn 30 mV higher or vbp 9 mV higher did almost nothing. The long xsp drifts 8 mV lower at ss_hot than the short one, which speeds the timing blocks there and helps by about 0.9 dB. This ranked the three runs above in the same order as the pulse bench.
 

@@ -68,12 +68,12 @@ The present drawing keeps push and pull nets off neighbouring tracks wherever th
 | NAND output (down3_m) | 5.6 fF |
 | pull switch gate (down3) | 4.7 fF |
 
-| Run (pulse bench at ss_hot, combiner extracted) | Lower band edge | Narrow band | Lag |
+| Run (pulse bench at ss_hot, combiner extracted, code 0 and 0.776 V from the table of 2a020a6) | Lower band edge | Narrow band | Lag |
 |---|---|---|---|
-| second drawing, old trims | 3.153 GHz | 1.252 GHz | -5.2 ps |
+| second drawing | 3.153 GHz | 1.252 GHz | -5.2 ps |
 | push and pull nets apart (13.1 fF of coupling left), code-01 stream only | 3.136 GHz | | -4.3 ps |
 | and the selects between the kick inputs, N row reordered (10.1 fF), code-01 stream only | 3.141 GHz | | -2.0 ps |
 | and push on the lower tracks (8.6 fF) | 3.175 GHz | 1.234 GHz | -1.8 ps |
-| present, pull sources re-centred, trims searched again | 3.175 GHz | 1.234 GHz | -1.7 ps |
+| present, pull sources re-centred, trims searched again (CI run of 57615c5) | 3.175 GHz | 1.234 GHz | -1.7 ps |
 
 The whole transmitter now runs the extracted combiner, and the bank's fixed capacitor gives back its 20.5 fF of tank wiring (see the note on the tank). The figures at every corner are in the README.

@@ -20,7 +20,7 @@ The switches set the trade between range and loss. A wide switch has a low on re
 
 Each switch drain has a 120 kohm pull-down so that an off node sits at 0 V and never floats. We did not bias the off drains to the tank (0.6 V) for more reverse bias, because a resistor from the tank loads it through its own distributed capacitance. A 220 kohm rhigh measured only 180 kohm at 4.1 GHz, and longer ones were worse, so four of them would have taken about 45 kohm of the loss budget. With the pull-down, the off drain swings about 0.1 V around 0 V at full tank swing. The narrow-setting kicks of both signs agree within 0.06% in peak-to-peak, so this small forward excursion does no visible harm.
 
-The drawn bank is built from one unit, a 40 fF cap_cmim with its 110 um switch and its own gate feed, repeated 1, 2, 4 and 8 times for cap0 to cap3 in a common-centroid array. The drawn switch's interleaved fingers add about 15 fF from each drain to vss, so the unit capacitor is a little larger than the first schematic's 36 fF and the fixed capacitor much smaller, which keeps the extracted bank within 1 % of the first schematic's capacitance at codes 0 and 15 (452 and 678 fF at tt, against 450 and 670 fF, from scratch AC runs of the lone bank at 4.1 GHz). The extracted bank gives a trim range of 13.2 % of 4.1 GHz at its worst corner, ff_cold (cap_bank bench, whole tank, extracted, CI run of 88ee9be).
+The drawn bank is built from one unit, a 40 fF cap_cmim with its 110 um switch and its own gate feed, repeated 1, 2, 4 and 8 times for cap0 to cap3 in a common-centroid array. The drawn switch's interleaved fingers add about 15 fF from each drain to vss, so the unit capacitor is a little larger than the first schematic's 36 fF and the fixed capacitor much smaller, which keeps the extracted bank within 1 % of the first schematic's capacitance at codes 0 and 15 (452 and 678 fF at tt, against 450 and 670 fF, from scratch AC runs of the lone bank at 4.1 GHz, with the fixed capacitor at its earlier 34 fF). The fixed capacitor later gave up 20.5 fF more for the drawn combiner's tank wiring, so the lone bank now sits about 20 fF lower at every code and the whole tank close to where it was (the trim search then moved ff_cold and sf by one code). The lone bank was not run again after that change. The extracted bank gives a trim range of 13.7 % of 4.1 GHz at its worst corner, ff_cold (cap_bank bench, whole tank, extracted, CI run of 57615c5).
 
 | Device | Type | Size | Purpose |
 |--------|------|------|---------|
