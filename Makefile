@@ -5,7 +5,7 @@ export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 export PDK_ROOT ?= /opt/pdk
 export PDK ?= ihp-sg13g2
 
-.PHONY: setup pulses test pytest signoff layout pictures extracted trims crossings stimuli clean
+.PHONY: setup pulses test pytest signoff layout pictures extracted trims characterise datasheet crossings stimuli clean
 
 setup: $(VENV)/.done
 
@@ -58,6 +58,17 @@ build/extracted/%.merged.spice: build/gds/%.gds signoff/%.toml hogpulse/netlist.
 # the pulse bench's whole-range trim search at every corner, into benches/trims.csv
 trims: setup layout extracted
 	python3 benches/search_trims.py
+
+# The pulse bench's capacitor-code and width sweeps at tt, ss_hot and ff_cold, outside CI, into
+# doc/characterisation.csv. Each corner is one signoff sim on one core, and JOBS of them run at a time.
+characterise: setup layout extracted
+	JOBS=$(JOBS) python3 benches/characterise.py
+
+# Datasheet plots and tables from a whole run of signoff/hogpulse.toml and doc/characterisation.csv
+RUN ?= build/signoff/hogpulse
+RUN_NAME ?= run in $(RUN)
+datasheet: setup
+	python3 benches/plot_datasheet.py $(RUN) --name "$(RUN_NAME)"
 
 # Crossings of the supply, temperature and passive ranges, run once outside CI (doc/crossings.md).
 # Each run is one signoff sim on one core, and JOBS of them run at a time.

@@ -2,7 +2,8 @@
 """Pulse bench: checks the corner's trims against the search, then measures steady and first pulses.
 
 Run by the sign-off tool once per corner. With HOGPULSE_TRIM_SEARCH=1 it searches the whole bank and
-the whole width range instead of checking the table's neighbours (benches/search_trims.py).
+the whole width range instead of checking the table's neighbours (benches/search_trims.py). With
+HOGPULSE_SWEEP=1 it sweeps the capacitor code and the width instead (benches/characterise.py).
 """
 import os
 import pathlib
@@ -23,6 +24,7 @@ PULSE_LENGTH = 9e-9
 LF_LIMIT_HZ = 1e9
 MAX_STEP = "100p"
 CODES = {"11": (1, 1), "10": (1, 0), "01": (0, 1)}
+SWEEP_WIDTH_STEPS = 5
 
 # steady data-1 and data-0 pulses, and in the history pattern the data-1 pulse after the idle gap
 HISTORY = stimulus.pattern_edges("history")
@@ -169,6 +171,45 @@ def check(bench, vdd, top, up_edge, cap, width):
     return cap, width
 
 
+def sweep(bench, vdd, top, up_edge, table_cap, table_width):
+    """Single pulses at every capacitor code at width vdd and at the table's width, and a width sweep at the table's code."""
+    runs = {}
+
+    def figures(prefix, cap, width):
+        key = (cap, round(width, 6))
+        if key not in runs:
+            t, v = bench.simulate(f"sweep_cap{cap}_width{width:.4f}", top, cap, width, "single")
+            try:
+                runs[key] = pulse_figures(t, v, up_edge)
+            except ValueError as error:
+                runs[key] = None
+                print(f"code {cap}, width {width:.4f} V: not measured, {error}", file=sys.stderr)
+        pulse = runs[key]
+        if pulse is None:
+            return {f"{prefix}_measured": 0}
+        return {
+            f"{prefix}_measured": 1,
+            f"{prefix}_low_ghz": pulse["low"] / 1e9,
+            f"{prefix}_high_ghz": pulse["high"] / 1e9,
+            f"{prefix}_centre_ghz": pulse["centre"] / 1e9,
+            f"{prefix}_bw_ghz": pulse["bw"] / 1e9,
+            f"{prefix}_vpp_mv": pulse["vpp"] * 1e3,
+        }
+
+    printed = {"setting_cap_code": table_cap, "setting_width_v": table_width}
+    for cap in range(2 ** trims.CAP_BITS):
+        printed.update(figures(f"vdd_code{cap:02d}", cap, vdd))
+        printed.update(figures(f"setting_code{cap:02d}", cap, table_width))
+
+    # equal steps from 0 V to vdd, with the table's width among them
+    widths = sorted({round(vdd * k / SWEEP_WIDTH_STEPS, 6) for k in range(SWEEP_WIDTH_STEPS + 1)} | {round(table_width, 6)})
+    for step, width in enumerate(widths):
+        printed[f"step{step}_width_v"] = width
+        printed.update(figures(f"step{step}", table_cap, width))
+    printed["runs"] = bench.runs
+    measure.print_figures(printed)
+
+
 def main():
     folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -176,6 +217,10 @@ def main():
     bench = Bench(folder)
     top = CODES["11"]
     single_edge = stimulus.pattern_edges("single")[0]
+
+    if os.environ.get("HOGPULSE_SWEEP") == "1":
+        sweep(bench, vdd, top, single_edge, *trims.lookup(TRIMS, corner))
+        return
 
     if os.environ.get("HOGPULSE_TRIM_SEARCH") == "1":
         cap, width = search(bench, vdd, top, single_edge)
