@@ -105,6 +105,8 @@ The project needs ngspice, KLayout, Magic and Netgen, the sign-off tool `signoff
 
 Other targets: `make layout` draws the combiner, cap_bank and tunable_resistor GDS into build/gds from IHP's PCells (layout/draw.py and one module a block), `make extracted` writes their extracted netlists with parallel fingers merged (build/extracted/CELL.merged.spice, which the whole transmitter simulates), `make pictures` renders the layout pictures in doc/, and `make trims` runs the pulse bench's whole-range trim search at every corner and writes benches/trims.csv. Rerun `make trims` after any change that moves the pulse centre or bandwidth; the pulse bench's own row `trim_table` fails in CI when the table is stale.
 
+`make characterise` runs the pulse bench's sweep mode (HOGPULSE_SWEEP=1) outside CI at tt, ss_hot and ff_cold. It takes single pulses at every capacitor code, with width at vdd and at the corner's wide setting, and at seven width voltages at the corner's code, and writes doc/characterisation.csv in about 5 minutes on 3 cores. `make datasheet RUN=FOLDER RUN_NAME=NAME` rewrites the datasheet's generated tables and plots from a run folder of signoff/hogpulse.toml (build/signoff/hogpulse by default) and that table.
+
 `make crossings` runs the pulse, burst and block benches once at four crossings of the supply, temperature and passive ranges, outside CI, after a trim search of its own into benches/trims_crossings.csv. It takes about 20 minutes on 3 cores and writes doc/crossings.csv, which doc/crossings.md explains.
 
 The raw-file reader in hogpulse/rawfile.py is our own because it has to refuse damaged files. At review, spicelib 1.6.4 read 7 of the 13 bad raw files in tests/cases without an error (backwards time, a wrong point count, extra data, NaN, inf, a cut plot and an empty file). That comparison was not repeated here.
@@ -126,6 +128,7 @@ The planted faults are a master latch clocked on the slave's phase (tests/faults
 
 ## Documents
 
+- doc/datasheet.md: the datasheet, whose tables between generated markers and whose datasheet_*.png plots come from `make datasheet`
 - doc/pulses_tt.png: one data-1 and one data-0 pulse at each amplitude code at tt (steady pulses, combiner, bank and resistor extracted, schematic elsewhere), from `make pulses` on the circuit of commit 57615c5
 - doc/layout_combiner.png, doc/layout_cap_bank.png, doc/layout_tunable_resistor.png: the drawn blocks, from `make pictures`
 - doc/crossings.md: the crossings of the supply, temperature and passive ranges
