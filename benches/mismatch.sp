@@ -12,18 +12,18 @@ rlink data_stream data_src 1m
 
 .control
 set num_threads=1
-save v(rfout)
+save v(rfout) v(xdut.window) v(xdut.kick_down) v(xdut.kick_up_b)
 tran 2p 32n 0 100p
 write mismatch_11.raw
 alterparam amp0=0
 reset
-save v(rfout)
+save v(rfout) v(xdut.window) v(xdut.kick_down) v(xdut.kick_up_b)
 tran 2p 32n 0 100p
 write mismatch_10.raw
 alterparam amp1=0
 alterparam amp0=1
 reset
-save v(rfout)
+save v(rfout) v(xdut.window) v(xdut.kick_down) v(xdut.kick_up_b)
 tran 2p 32n 0 100p
 write mismatch_01.raw
 .endc

@@ -14,25 +14,28 @@ sys.path.insert(0, str(ROOT))
 from hogpulse import trims  # noqa: E402
 
 
-def main():
-    if len(sys.argv) < 2:
-        raise SystemExit("usage: run_deck.py DECK [SCORE ARGS...]")
-    deck = ROOT / sys.argv[1]
-    folder = pathlib.Path(os.environ["SIGNOFF_DIR"])
-    corner = os.environ["SIGNOFF_CORNER"]
+def run(deck, folder, corner, name="run_deck"):
+    """Writes trims.sp and NAME.sp in folder and runs ngspice on them."""
     table = pathlib.Path(os.environ.get("HOGPULSE_TRIMS", ROOT / "benches" / "trims.csv"))
     code, width = trims.lookup(table, corner)
     (folder / "trims.sp").write_text(f"* trims of {corner} from {table.name}\n" + trims.params(code, width))
 
-    title, _, body = deck.read_text().partition("\n")
+    title, _, body = pathlib.Path(deck).read_text().partition("\n")
     header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
     cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
-    run = folder / "run_deck.sp"
-    run.write_text("\n".join([title, header, cells, body.replace("$ROOT", str(ROOT))]))
-    with open(folder / "run_deck.log", "w") as out:
-        result = subprocess.run(["ngspice", "-b", run.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
+    run_file = folder / f"{name}.sp"
+    run_file.write_text("\n".join([title, header, cells, body.replace("$ROOT", str(ROOT))]))
+    with open(folder / f"{name}.log", "w") as out:
+        result = subprocess.run(["ngspice", "-b", run_file.name], cwd=folder, stdout=out, stderr=subprocess.STDOUT)
     if result.returncode != 0:
-        raise SystemExit(f"ngspice failed on {run} (exit {result.returncode}), see run_deck.log")
+        raise SystemExit(f"ngspice failed on {run_file} (exit {result.returncode}), see {name}.log")
+    return code, width
+
+
+def main():
+    if len(sys.argv) < 2:
+        raise SystemExit("usage: run_deck.py DECK [SCORE ARGS...]")
+    run(ROOT / sys.argv[1], pathlib.Path(os.environ["SIGNOFF_DIR"]), os.environ["SIGNOFF_CORNER"])
     if len(sys.argv) > 2:
         score = subprocess.run([sys.executable] + [str(ROOT / sys.argv[2])] + sys.argv[3:], cwd=ROOT)
         if score.returncode != 0:

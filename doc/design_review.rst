@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation on the specification and the plan alone, with nothing simulated. The first review found R1 to R9, and the plan was fixed for each of them before the first circuit. The second review found C1 to C3, which were taken into the first circuit. The first circuit was then reviewed as netlists and waveforms, which found F1 to F7. F8 to F10 were found while mending them. The table gives each failing case, its severity, the fix, and the run or test that now covers it. Runs named for R1 to C3 are on the schematic; F1 to F10 name their own runs.
+The plan was reviewed twice before design work, by hand calculation on the specification and the plan alone, with nothing simulated. The first review found R1 to R9, and the plan was fixed for each of them before the first circuit. The second review found C1 to C3, which were taken into the first circuit. The first circuit was then reviewed as netlists and waveforms, which found F1 to F7. F8 to F12 were found while mending them. The real-number model's plan was changed to fit the model to the whole transmitter's steady pulses at each corner instead of assembling it from block runs, because the common part that carries the lines is a small difference between two whole-circuit pulses that no sum of block figures reproduces. That changed plan was reviewed before the model was built, on the transistor results of the CI run of 2ab7e9b with scripts of the review's own, which found M1 to M5. The table gives each failing case, its severity, the fix, and the run or test that now covers it. Runs named for R1 to C3 are on the schematic; F1 to F12 and M1 to M5 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,28 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - serious
      - Long mirrors with widths fitted to the old node voltages at tt, and the combiner's pull sources widened from 17 to 17.8 um to centre the row (-2.7 to +2.1 %). Two earlier attempts, which also doubled the push enable or moved vbn and vbp, met or nearly met the row but pulled the whole transmitter's lower band edge at ss_hot under 3.1 GHz (doc/failure_combiner_push_pull_spread.md).
      - signoff/combiner.toml, row ``push_pull_match``; pulse bench, every corner
+   * - M1
+     - The model's plan first fitted the common part C as three groups of three damped oscillations. On the transistors' pairs that missed C by 19 to 75 % rms and single lines below 1 GHz by 5 to 26 dB, and at ff_cold it read lf_reject 27.5 dB against 33.2 dB from the pair.
+     - should fix
+     - The groups now carry more poles (the tank's and the output network's poles shared between groups), and the solve holds C's transform at 100 to 900 MHz to the transistors'. The bench also prints lf_reject of the same bits made of the steady pair alone. Model against pair over the five corners in scratch runs of the model bench: 30.5/30.6, 29.6/30.4, 33.4/32.7, 29.9/30.5 and 32.4/32.1 dB (tt, ss_hot, ff_cold, sf, fs). C itself is still fitted only within 20 to 30 % rms at tt (doc/model.md).
+     - model bench, ``lf_reject_db`` against ``lf_reject_pair_db``, every corner; pytest ``test_pulse_fit``
+   * - M2
+     - The fitted differential part has about 65 dB more content below 100 MHz than the transistors', so the worst line that line_db names is at 8 to 10 GHz for the model and at 100 MHz for the pair.
+     - minor
+     - Not mended. lf_reject is not moved, because the common part's lines lie 10 dB or more above that content. The bench prints the worst line's frequency, the in-band worst line (``line_band_db``) and the pair's worst line. The lines row is a stretch row and is missed.
+     - model bench, ``line_ghz``, ``line_band_db``, ``line_pair_db``
+   * - M3
+     - A PRBS7 stream repeats every 1.27 us, shorter than the 1.5 us Welch segment, which hides the lines. Unbalanced bits raise lf_reject by 3.5 to 6 dB, and the highest Welch bin reads about 1.5 dB over the continuum.
+     - should fix
+     - The model runs 4096 bits of PRBS15 (period 32,767 bits) from seed 0x2A5B, with 48.5 % ones (mean -0.03, against 2/sqrt(4096) = 0.031), printed as ``ones_pct``. The peak is still the highest Welch bin, as the specification's row reads, so lf_reject keeps that bias of about 1.5 dB, and the pair figure shares it.
+     - model bench, ``ones_pct``
+   * - M4
+     - Neither the peak-to-peak row nor the prbs agreement sees the common part. A model with C scaled by 4 still passed them while its lf_reject fell to 19.7 dB.
+     - should fix
+     - The bench prints the pair's own lf_reject and line height beside the model's. That is reported, not bound.
+     - model bench, ``lf_reject_pair_db``
+   * - M5
+     - A pulse that follows one of the same polarity comes about 2 ps early and differs from the steady pair by 6 % rms, so the model's assumption that every pulse equals its steady pulse does not hold exactly.
+     - minor
+     - Restated in doc/model.md with these figures. Its spectral weight is about 31 dB under the in-band continuum.
+     - doc/model.md

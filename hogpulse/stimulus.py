@@ -21,6 +21,19 @@ def prbs7(count, seed=0x5A):
     return bits
 
 
+def prbs15(count, seed=0x2A5B):
+    """Bits of the x^15 + x^14 + 1 sequence, first bit first, for the model's long random streams."""
+    state = seed & 0x7FFF
+    if state == 0:
+        raise ValueError("prbs15 seed must be non-zero")
+    bits = []
+    for _ in range(count):
+        bit = ((state >> 14) ^ (state >> 13)) & 1
+        state = ((state << 1) | bit) & 0x7FFF
+        bits.append(bit)
+    return bits
+
+
 def patterns():
     return {
         "prbs": prbs7(32),
