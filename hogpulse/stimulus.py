@@ -8,30 +8,27 @@ IREF = 10e-6
 IDLE = 200e-9
 
 
-def prbs7(count, seed=0x5A):
-    """Bits of the x^7 + x^6 + 1 sequence, first bit first."""
-    state = seed & 0x7F
+def prbs(count, order, seed):
+    """Bits of the x^order + x^(order-1) + 1 sequence, first bit first."""
+    mask = (1 << order) - 1
+    state = seed & mask
     if state == 0:
-        raise ValueError("prbs7 seed must be non-zero")
+        raise ValueError(f"prbs{order} seed must be non-zero")
     bits = []
     for _ in range(count):
-        bit = ((state >> 6) ^ (state >> 5)) & 1
-        state = ((state << 1) | bit) & 0x7F
+        bit = ((state >> (order - 1)) ^ (state >> (order - 2))) & 1
+        state = ((state << 1) | bit) & mask
         bits.append(bit)
     return bits
+
+
+def prbs7(count, seed=0x5A):
+    return prbs(count, 7, seed)
 
 
 def prbs15(count, seed=0x2A5B):
-    """Bits of the x^15 + x^14 + 1 sequence, first bit first, for the model's long random streams."""
-    state = seed & 0x7FFF
-    if state == 0:
-        raise ValueError("prbs15 seed must be non-zero")
-    bits = []
-    for _ in range(count):
-        bit = ((state >> 14) ^ (state >> 13)) & 1
-        state = ((state << 1) | bit) & 0x7FFF
-        bits.append(bit)
-    return bits
+    """The model's long random streams, with a period of 32,767 bits."""
+    return prbs(count, 15, seed)
 
 
 def patterns():

@@ -30,6 +30,9 @@ module hogpulse_model #(
   real term_decay[MAX_TERMS];
   real term_phase[MAX_TERMS];
 
+  // input errors at clock edges, for a testbench to check
+  int  errors = 0;
+
   // pulses still ringing, newest at index 0
   real pulse_edge[RINGING];
   real pulse_sign[RINGING];
@@ -68,8 +71,14 @@ module hogpulse_model #(
 
   // new pulse on each rising edge
   always @(posedge clk) begin
-    if (amp == 2'b00) $error("hogpulse_model: amplitude code 00 is not an operating code");
-    if ((^{data, amp}) === 1'bx) $error("hogpulse_model: data or amp unknown at a clock edge");
+    if (amp == 2'b00) begin
+      $error("hogpulse_model: amplitude code 00 is not an operating code");
+      errors++;
+    end
+    if ((^{data, amp}) === 1'bx) begin
+      $error("hogpulse_model: data or amp unknown at a clock edge");
+      errors++;
+    end
     for (int k = RINGING - 1; k > 0; k--) begin
       pulse_edge[k] = pulse_edge[k-1];
       pulse_sign[k] = pulse_sign[k-1];

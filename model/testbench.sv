@@ -54,6 +54,7 @@ module testbench;
       #(STEP * 1e12);
     end
     $fclose(file);
+    if (model.errors != 0) $fatal(1, "testbench: the model reported %0d input errors", model.errors);
     $finish;
   end
 endmodule

@@ -27,7 +27,7 @@ hogpulse is a BPSK impulse-radio UWB transmitter IP for the 3.1 to 5.1 GHz band 
 | iref | input | 10 uA reference current into the pin. It sets the starve delays, the charge per pulse and the buffer bias. |
 | amp1, amp0 | input | Amplitude code. 01, 10 and 11 drive 2, 3 and 4 combiner units. Static. |
 | cap3 to cap0 | input | Tank capacitor trim, binary, cap3 is the MSB. Static. |
-| width | input | Analog, 0 V (narrow pulse) to vdd (wide pulse). |
+| width | input | Analog, 0 V (narrowest band, longest pulse) to vdd (widest band, shortest pulse). |
 | rfout | output | Into 50 ohm, through the pad's ESD pair and 80 fF. |
 | vdd, vss | supply | 1.08 to 1.32 V. |
 
@@ -35,7 +35,7 @@ The tank coil (2.0 nH), the choke (3.4 nH) and the shunt coil at rfout (2.6 nH),
 
 ## Results
 
-The figures below come from the whole CI run of commit 57615c5 (`.ci/run` on a clean clone with an empty HOME on an 8-core machine that was also running three other single-threaded simulations): 15.5 minutes of wall time and 88 core-minutes (user and system time), within the 150 core-minutes that a 2-core machine allows in CI's 120 minutes. The last whole run, of 44862bc, whose changes since are in documents and the pulse picture's title only, took 14.5 minutes and 94 core-minutes on the otherwise idle machine and gave exactly the same row figures. They are read from the 57615c5 run's bench logs and build/signoff/hogpulse/spec/table.md. The whole transmitter runs the extracted netlists of the combiner, cap_bank and tunable_resistor (capacitance only, parallel fingers merged into one device by `make extracted`) and the schematics of the bias, impulse generator, on/off control and output buffer, with estimated wires between the blocks. So every figure is from the schematic with an extracted combiner, bank and resistor. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), sf and fs (1.2 V, 27 C). Rows that are not met are listed in signoff/pending with their reasons.
+The figures below come from the whole CI run of commit 648646c (`.ci/run` on a clean clone with an empty HOME on an 8-core machine, otherwise idle): 17.7 minutes of wall time and 110 core-minutes (user and system time), within the 150 core-minutes that a 2-core machine allows in CI's 120 minutes. The transistor figures are the same as in the earlier CI run of 57615c5, because no circuit changed since. They are read from the 648646c run's bench logs and build/signoff/hogpulse/spec/table.md. The whole transmitter runs the extracted netlists of the combiner, cap_bank and tunable_resistor (capacitance only, parallel fingers merged into one device by `make extracted`) and the schematics of the bias, impulse generator, on/off control and output buffer, with estimated wires between the blocks. So every transistor figure is from the schematic with an extracted combiner, bank and resistor, and the rows marked model come from the real-number model fitted to those transistors at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), sf and fs (1.2 V, 27 C). Rows that are not met are listed in signoff/pending with their reasons.
 
 Every bench runs at the trims in benches/trims.csv, which `make trims` writes from the pulse bench's whole-range search (capacitor code for a centre nearest 4.1 GHz, then width for a 1.5 GHz band). Steady pulses are pulses in a running 100 Mpulse/s stream. Band edges are the worst over the codes and both polarities.
 
@@ -57,7 +57,7 @@ Every bench runs at the trims in benches/trims.csv, which `make trims` writes fr
 | First pulse after 200 ns idle, peak-to-peak, code 11 | % | +0.2 | +0.2 | -0.2 | +0.1 | +0.5 |
 | Common part under the peak below 1 GHz, worst code | dB | 47 | 47 | 47 | 46 | 48 |
 
-The low-frequency estimate (`lf_common_db`) is how far the part common to a data-1 and a data-0 pulse lies under the pulse's peak spectral density below 1 GHz. It stands in for the model's PSD row until the model exists, and is reported, not bound.
+The low-frequency estimate (`lf_common_db`) is how far the part common to a data-1 and a data-0 pulse lies under the pulse's peak spectral density below 1 GHz. It is reported, not bound. The model's rows below judge the random-data spectrum itself.
 
 | Row | Limit | Result | Bench and corners |
 |---|---|---|---|
@@ -68,7 +68,11 @@ The low-frequency estimate (`lf_common_db`) is how far the part common to a data
 | Worst pulse's peak-to-peak against its reference, clk high 2 ns and 8 ns | within 10 % | -1.7 % worst | duty, all five |
 | Asymmetry, mean and 3 sigma over 30 fixed-seed samples | within 6 % | mean -1.4 %, sigma 1.67 %, so -6.4 to +3.6 % (not met, pending) | mismatch, tt |
 | Planted circuit fault caught | caught | caught by the burst row | faults, every corner |
-| Random-data PSD below 1 GHz, model agreement | | not built (the model comes later) | |
+| Random-data PSD peak over its highest point below 1 GHz, worst code (model) | at least 20 dB | 29.6 dB worst (ss_hot); the same bits made of the steady pair alone give 30.4 dB | model, all five |
+| Model's peak-to-peak against the transistors', code 11, worst polarity (model) | within 10 % | 2.75 % worst (fs) | model, all five |
+| Highest spectral line over the continuum beside it, stretch (model) | at most 3 dB | 29.6 to 50.8 dB, missed, at 8.4 to 10.1 GHz where the continuum has faded; in band 3.6 to 4.3 dB | model, all five |
+| 16 prbs bits on the transistors against the model driven by the same bits (model and schematic) | reported | worst slot correlation 0.997, peak-to-peak -2.3 % | model, tt |
+| Planted model fault caught | caught | the output series capacitor 162 um wide is caught by lf_reject | faults, every corner |
 
 Energy per pulse at tt, by block (prbs bench, each block's supply metered by the testbench):
 
@@ -88,15 +92,15 @@ The drawn blocks (signoff/cap_bank.toml, signoff/tunable_resistor.toml and signo
 ## Known gaps
 
 - The asymmetry row is not met, if only just (-6.4 % at the lower end). The per-block budget (doc/mismatch_budget.md) puts almost all of the spread in the impulse generator's timing path (the ramp mirror's single small diode, the kick delay's starve diode and the width ramps), not in the combiner. Growing the two diodes did not narrow the spread over 10 samples, and the device behind the worst samples has not been found.
-- The capacitor code lands on the end of the bank at ss_hot (code 0). The pulse centre moves about 25 MHz per code, while the corners spread it by about 400 MHz, because the kick widths and spacing do not follow the tank (doc/failure_kick_spacing.md). A shared inverter with a NAND2 per unit in the combiner passed shorter kicks at ss_hot in probe runs and cut the spread at code 7 from 370 to 234 MHz. That gating, with a new spacing and a re-centred tank, is the next step and is not built.
+- The capacitor code lands on the end of the bank at ss_hot (code 0). At code 0 the ss_hot centre is 4.03 GHz, already under the 4.1 GHz aim. The centre moves about 27 MHz per code, while ss_hot and ff_cold lie 255 to 300 MHz apart at any one code (doc/characterisation.csv, `make characterise`), because the kick widths and spacing do not follow the tank (doc/failure_kick_spacing.md). A shared inverter with a NAND2 per unit in the combiner passed shorter kicks at ss_hot in probe runs and cut the spread at code 7 from 370 to 234 MHz. That gating, with a new spacing and a re-centred tank, is the next step and is not built.
 - The sum of a steady data-1 and data-0 pulse lies 17.6 to 21.6 dB under the pulse against our own 20 dB, and misses at tt, ff_cold and fs. The common part lies in the first three half-cycles, whose lobes differ by up to 12 ps and 29 mV between the polarities, so the push and pull kicks still differ in shape.
 - At the crossings of the specification's ranges (doc/crossings.md, run once outside CI, on the circuit of commit 57615c5), ss at 1.08 V and -40 C misses two binding rows of the specification. Its lower -10 dB edge is 3.08 GHz, because the bank runs out at code 0 with the centre at 3.88 GHz, and its narrow band is 1.305 GHz. The polarity lag misses there too (-7.05 ps), the polarity sum misses at three of the four crossings, and the combiner's kick charge row misses at all four because its mean parts from zero over the corners. The transmitter still sends all six burst bits right at every crossing.
 - A stream settles vmid over about a microsecond, longer than any bench runs, so the steady pulses of the benches see vmid part of the way to its settled level.
-- The real-number model, its rows and its planted fault do not exist yet.
+- The stretch row on spectral lines is missed at every corner. The worst line lies at 8.4 to 10.1 GHz, around the pulse's second harmonic, which the output buffer makes alike for both polarities, so it adds to the common part. In band the lines stand 3.6 to 4.3 dB over the continuum. The model fits the part common to both polarities only within 20 to 30 % rms, so its in-band lines are good to a few dB (doc/model.md).
 
 ## Set-up and use
 
-The project needs ngspice, KLayout, Magic and Netgen, the sign-off tool `signoff` on PATH, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). On a fresh machine:
+The project needs ngspice, KLayout, Magic and Netgen, Verilator with a C++ compiler (the model's long runs), Icarus Verilog (the model's tests), the sign-off tool `signoff` on PATH, and the IHP SG13G2 PDK under `$PDK_ROOT` (default /opt/pdk). On a fresh machine:
 
     make setup pulses     # the main job: one data-1 and one data-0 pulse per code at tt, plotted to doc/pulses_tt.png
     make test             # pytest, then signoff run on every configuration in signoff/
@@ -120,11 +124,12 @@ The raw-file reader in hogpulse/rawfile.py is our own because it has to refuse d
 | prbs | deck | 32 PRBS7 bits at 100 Mpulse/s at tt: bits right, the weakest slot's correlation with the reference pair, energy per pulse and each block's share |
 | burst | deck | 110100 at every corner: bits right |
 | duty | deck | 110100 with clk high for 2 ns and for 8 ns: bits right and the worst pulse's peak-to-peak against its reference |
+| model | command (benches/model.py) | Per corner: fits the real-number model (model/hogpulse.sv) to the steady pairs of the mismatch deck, runs it in Verilator over 4096 PRBS15 bits at each code, and prints lf_reject, the worst line and the model's peak-to-peak error; at tt also the agreement with 16 prbs bits on the transistors (doc/model.md) |
 | bank, resistor, kicks | decks (benches/blocks/) | The drawn blocks' own rows: the tank's trim range, the resistor's width range, and the combiner's push and pull kick charge |
 
 The stream decks run through benches/run_deck.py, which writes the corner's trims from benches/trims.csv into the run folder before ngspice starts. Steady pulses are the third and fourth of a 1010 stream (or the fifth and sixth of the pulse bench's 101010 stream). A slot's bit is decided by correlating it with the steady data-1 minus data-0 pair of a separate run at the same settings. The reference's own sign is fixed by its first half-cycle after the kick, and every slot must also reach half the median peak-to-peak of its run. Bench data is valid only from 1 ns before to 1 ns after each clock edge and carries the opposite bit outside that window, so a transmitter that samples data late sends the wrong polarity. Every simulation uses trapezoidal integration with trtol=1 and a 100 ps step limit, which gave the same peak-to-peak within 0.1 % and band edges within 4 MHz as a 4 ps limit (scratch run at tt, schematic).
 
-The planted faults are a master latch clocked on the slave's phase (tests/faults/circuit_master_phase.patch, caught by the burst row `function`), a gate-feed via of the bank placed without its row mirror (tests/faults/layout_bank_gate.patch, caught by LVS in signoff/cap_bank.toml), and the combiner's source halves drawn at the full width of the schematic's device (tests/faults/layout_combiner_halves.patch, caught by LVS in signoff/combiner.toml).
+The planted faults are a master latch clocked on the slave's phase (tests/faults/circuit_master_phase.patch, caught by the burst row `function`), the buffer's output series capacitor drawn 162 um wide instead of 16.2 um (tests/faults/circuit_output_cap.patch, caught by the model's row `lf_reject`, which falls to 1.5 dB at ss_hot and 8.4 dB at ff_cold in scratch runs), a gate-feed via of the bank placed without its row mirror (tests/faults/layout_bank_gate.patch, caught by LVS in signoff/cap_bank.toml), and the combiner's source halves drawn at the full width of the schematic's device (tests/faults/layout_combiner_halves.patch, caught by LVS in signoff/combiner.toml).
 
 ## Documents
 
@@ -133,6 +138,7 @@ The planted faults are a master latch clocked on the slave's phase (tests/faults
 - doc/layout_combiner.png, doc/layout_cap_bank.png, doc/layout_tunable_resistor.png: the drawn blocks, from `make pictures`
 - doc/crossings.md: the crossings of the supply, temperature and passive ranges
 - doc/design_review.rst: the review findings and the runs that cover them
+- doc/model.md: the real-number model, its fit and its figures
 - doc/tank.md: the capacitor bank and the tunable resistor
 - doc/mismatch_budget.md: the asymmetry spread by block
 - doc/failure_*.md: design failures met on the way, with cause and fix

@@ -70,34 +70,34 @@ Min and max are the extremes over the five corners, and typ is tt. The source co
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Lower -10 dB edge | wide setting, worst code and polarity | 3.17 | 3.27 | 3.28 | GHz | at least 3.1 | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Upper -10 dB edge | wide setting, worst code and polarity | 4.82 | 4.91 | 4.93 | GHz | at most 5.1 | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| -10 dB bandwidth | wide setting, worst code and polarity | 1.49 | 1.50 | 1.52 | GHz | at least 1.4 | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| -10 dB bandwidth | narrow setting (width 0 V), worst code and polarity | 1.16 | 1.23 | 1.26 | GHz | at most 1.3 | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Peak-to-peak | code 11, smaller polarity | 308 | 467 | 551 | mV | at least 250 | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Peak-to-peak | code 11, mean of data 1 and data 0 | 311 | 471 | 555 | mV |  | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Peak-to-peak | code 10, mean of data 1 and data 0 | 260 | 398 | 463 | mV |  | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Peak-to-peak | code 01, mean of data 1 and data 0 | 190 | 295 | 337 | mV |  | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Asymmetry across corners | code 11 | -1.4 | -1.4 | +1.5 | % | reported | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Asymmetry across corners | code 10 | -1.4 | -1.2 | +1.2 | % | reported | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Asymmetry across corners | code 01 | -1.6 | -1.5 | +1.0 | % | reported | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Lag of data 0 (inverted) behind data 1 | worst code | -1.7 | +0.2 | +1.2 | ps | -5 to 5 | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Sum of data 1 and data 0 under the pulse | worst code | 17.6 | 19.2 | 21.6 | dB | at least 20 | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| First pulse after 200 ns idle, delay | code 11 | -0.08 | -0.05 | +0.08 | ps | -3 to 3 | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| First pulse after 200 ns idle, peak-to-peak | code 11 | -0.2 | +0.2 | +0.5 | % | -1 to 1 | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Common part under the peak below 1 GHz | worst code | 46 | 47 | 48 | dB | reported | schematic with extracted core | pulse, five corners, CI run of 2ab7e9b |
-| Asymmetry, mismatch | worst code, mean -3 sigma, mean, mean +3 sigma (sigma 1.67 %) | -6.4 | -1.4 | +3.6 | % | -6 to 6 | schematic with extracted core | mismatch, 30 samples at tt, CI run of 2ab7e9b |
-| Lag of data 0 (inverted), mismatch | worst code, mean -3 sigma, mean, mean +3 sigma (sigma 1.22 ps) | -3.9 | -0.2 | +3.5 | ps | reported | schematic with extracted core | mismatch, 30 samples at tt, CI run of 2ab7e9b |
-| Energy per pulse | 100 Mpulse/s, PRBS7, bias and reference included |  | 19.9 |  | pJ | at most 25 | schematic with extracted core | prbs, tt, CI run of 2ab7e9b |
-| Bits right | 32 PRBS7 bits at 100 Mpulse/s |  | 32 |  |  | at least 32 | schematic with extracted core | prbs, tt, CI run of 2ab7e9b |
-| Bits right | burst 110100 | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | burst, five corners, CI run of 2ab7e9b |
-| Bits right | burst 110100, clk high 2 ns | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | duty, five corners, CI run of 2ab7e9b |
-| Worst pulse's peak-to-peak against its reference | clk high 2 ns | -1.7 | -0.7 | -0.5 | % | -10 to 10 | schematic with extracted core | duty, five corners, CI run of 2ab7e9b |
-| Bits right | burst 110100, clk high 8 ns | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | duty, five corners, CI run of 2ab7e9b |
-| Worst pulse's peak-to-peak against its reference | clk high 8 ns | -1.6 | -0.6 | -0.5 | % | -10 to 10 | schematic with extracted core | duty, five corners, CI run of 2ab7e9b |
-| Random-data PSD peak over its highest point below 1 GHz | random BPSK data, 1 MHz resolution bandwidth |  | not yet run |  | dB | at least 20 | model | not yet run |
-| Highest spectral line over the continuum | random BPSK data, 1 MHz resolution bandwidth |  | not yet run |  | dB | at most 3 (stretch) | model | not yet run |
-| Model peak-to-peak against the transistors | absolute error, same corner |  | not yet run |  | % | at most 10 | model | not yet run |
+| Lower -10 dB edge | wide setting, worst code and polarity | 3.17 | 3.27 | 3.28 | GHz | at least 3.1 | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Upper -10 dB edge | wide setting, worst code and polarity | 4.82 | 4.91 | 4.93 | GHz | at most 5.1 | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| -10 dB bandwidth | wide setting, worst code and polarity | 1.49 | 1.50 | 1.52 | GHz | at least 1.4 | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| -10 dB bandwidth | narrow setting (width 0 V), worst code and polarity | 1.16 | 1.23 | 1.26 | GHz | at most 1.3 | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Peak-to-peak | code 11, smaller polarity | 308 | 467 | 551 | mV | at least 250 | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Peak-to-peak | code 11, mean of data 1 and data 0 | 311 | 471 | 555 | mV |  | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Peak-to-peak | code 10, mean of data 1 and data 0 | 260 | 398 | 463 | mV |  | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Peak-to-peak | code 01, mean of data 1 and data 0 | 190 | 295 | 337 | mV |  | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Asymmetry across corners | code 11 | -1.4 | -1.4 | +1.5 | % | reported | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Asymmetry across corners | code 10 | -1.4 | -1.2 | +1.2 | % | reported | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Asymmetry across corners | code 01 | -1.6 | -1.5 | +1.0 | % | reported | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Lag of data 0 (inverted) behind data 1 | worst code | -1.7 | +0.2 | +1.2 | ps | -5 to 5 | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Sum of data 1 and data 0 under the pulse | worst code | 17.6 | 19.2 | 21.6 | dB | at least 20 | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| First pulse after 200 ns idle, delay | code 11 | -0.08 | -0.05 | +0.08 | ps | -3 to 3 | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| First pulse after 200 ns idle, peak-to-peak | code 11 | -0.2 | +0.2 | +0.5 | % | -1 to 1 | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Common part under the peak below 1 GHz | worst code | 46 | 47 | 48 | dB | reported | schematic with extracted core | pulse, five corners, CI run of 648646c |
+| Asymmetry, mismatch | worst code, mean -3 sigma, mean, mean +3 sigma (sigma 1.67 %) | -6.4 | -1.4 | +3.6 | % | -6 to 6 | schematic with extracted core | mismatch, 30 samples at tt, CI run of 648646c |
+| Lag of data 0 (inverted), mismatch | worst code, mean -3 sigma, mean, mean +3 sigma (sigma 1.22 ps) | -3.9 | -0.2 | +3.5 | ps | reported | schematic with extracted core | mismatch, 30 samples at tt, CI run of 648646c |
+| Energy per pulse | 100 Mpulse/s, PRBS7, bias and reference included |  | 19.9 |  | pJ | at most 25 | schematic with extracted core | prbs, tt, CI run of 648646c |
+| Bits right | 32 PRBS7 bits at 100 Mpulse/s |  | 32 |  |  | at least 32 | schematic with extracted core | prbs, tt, CI run of 648646c |
+| Bits right | burst 110100 | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | burst, five corners, CI run of 648646c |
+| Bits right | burst 110100, clk high 2 ns | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | duty, five corners, CI run of 648646c |
+| Worst pulse's peak-to-peak against its reference | clk high 2 ns | -1.7 | -0.7 | -0.5 | % | -10 to 10 | schematic with extracted core | duty, five corners, CI run of 648646c |
+| Bits right | burst 110100, clk high 8 ns | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | duty, five corners, CI run of 648646c |
+| Worst pulse's peak-to-peak against its reference | clk high 8 ns | -1.6 | -0.6 | -0.5 | % | -10 to 10 | schematic with extracted core | duty, five corners, CI run of 648646c |
+| Random-data PSD peak over its highest point below 1 GHz | random BPSK data, 1 MHz resolution bandwidth | 29.6 | 30.5 | 33.4 | dB | at least 20 | model | model, ff_cold, fs, sf, ss_hot, tt, CI run of 648646c |
+| Highest spectral line over the continuum | random BPSK data, 1 MHz resolution bandwidth | 30.7 | 40.5 | 50.8 | dB | at most 3 (stretch) | model | model, ff_cold, fs, sf, ss_hot, tt, CI run of 648646c |
+| Model peak-to-peak against the transistors | absolute error, same corner | 0.9 | 2.7 | 2.8 | % | at most 10 | model | model, ff_cold, fs, sf, ss_hot, tt, CI run of 648646c |
 
 <!-- end generated: characteristics -->
 
@@ -181,17 +181,19 @@ The prbs bench meters every block's supply while the transmitter sends 32 PRBS7 
 
 ### Random-data PSD
 
-The PSD of random BPSK data, against the 3.1 to 5.1 GHz band and the 1 GHz limit, comes from the real-number model, which drives long random streams that the transistors cannot run in CI. Until the model exists, the pulse bench's common-part figure in the characteristics stands in for the low-frequency row and is reported, not bound.
+The PSD of random BPSK data, against the 3.1 to 5.1 GHz band and the 1 GHz limit, comes from the real-number model, which drives long random streams that the transistors cannot run in CI. The model is fitted at each corner to that corner's steady transistor pulses and runs 4096 PRBS15 bits at each amplitude code (doc/model.md). The lines around 8.5 GHz are the pulse's second harmonic, which the output buffer makes alike for both polarities.
 
 <!-- begin generated by benches/plot_datasheet.py: psd -->
 
-The random-data PSD is not yet run, because the CI run of 2ab7e9b holds no model_psd.csv from the model bench. There is no picture, and the model's rows above say not yet run.
+The PSD below comes from the model at ff_cold, fs, sf, ss_hot, tt (CI run of 648646c).
+
+![Random-data PSD](datasheet_psd.png)
 
 <!-- end generated: psd -->
 
 ## Layout
 
-The three drawn blocks are placed by a klayout.db script from IHP's PCells, with common-centroid pairs. In the CI run of 2ab7e9b each is DRC clean, matches in LVS and ends SIGNOFF PASS in its own configuration (signoff/combiner.toml, signoff/cap_bank.toml and signoff/tunable_resistor.toml), which simulates its extracted netlist. The rows below are from the extracted core, and the areas are the signoff tool's.
+The three drawn blocks are placed by a klayout.db script from IHP's PCells, with common-centroid pairs. In the CI run of 648646c each is DRC clean, matches in LVS and ends SIGNOFF PASS in its own configuration (signoff/combiner.toml, signoff/cap_bank.toml and signoff/tunable_resistor.toml), which simulates its extracted netlist. The rows below are from the extracted core, and the areas are the signoff tool's.
 
 <!-- begin generated by benches/plot_datasheet.py: blocks -->
 
@@ -218,18 +220,18 @@ The following rows are not met, and each stands in signoff/pending with its reas
 - Asymmetry under mismatch. Mean -3 sigma falls just outside -6 % (see the table). Almost all of the spread comes from the impulse generator's timing path (the ramp mirror's single small diode, the kick delay's starve diode and the width ramps), not from the combiner. Growing the two diodes did not narrow the spread over 10 samples, and the device behind the worst samples has not been found.
 - Capacitor code margin. ss_hot lands on code 0, the end of the bank, because the kick widths and spacing do not follow the tank and the corners spread the centre by most of what the whole bank can move it. Shorter kicks from a gated combiner, a new spacing and a re-centred tank are the next step and are not built.
 - Sum of data 1 and data 0. The common part of a steady pair lies 17.6 to 21.6 dB under the pulse against the project's own 20 dB, and misses at tt, ff_cold and fs. It lies in the first three half-cycles, whose lobes differ between the polarities, so the push and pull kicks still differ in shape.
-- Random-data PSD below 1 GHz, the model's peak-to-peak against the transistors and the spectral-line stretch row. The real-number model and its planted fault are not built, so these rows are not run.
+- Spectral lines (stretch row, gates nothing). The worst line stands 30.7 to 50.8 dB over the continuum at 8.4 to 10.1 GHz, around the second harmonic, and 3.6 to 4.3 dB in band (model).
 
 Outside CI, the crossings of the supply, temperature and passive ranges (doc/crossings.md, run once on the circuit of 57615c5) miss further rows. At ss, 1.08 V and -40 C the lower band edge is 3.08 GHz and the narrow band 1.305 GHz, and the polarity lag misses there too. A stream also settles vmid over about a microsecond, longer than any bench runs, so the steady pulses of the benches see vmid only part of the way to its settled level.
 
 ## How the figures were made
 
-The characteristics, the energy, the mismatch spread, the block rows and the areas come from the CI run of 2ab7e9b, a whole `signoff run` of every configuration. The trim sweeps come from `make characterise`, whose commit differs from 2ab7e9b only in the benches and the Makefile, so its circuit is that of 2ab7e9b. The tables between the generated markers and the plots named datasheet_*.png are written by `make datasheet` (benches/plot_datasheet.py), which reads a run folder's spec/values.csv, the benches' printed figures and raw files, the sibling folders of the drawn blocks and doc/characterisation.csv. It checks the row values in values.csv against the bench logs and stops when they differ. For the figures here it ran as
+The characteristics, the energy, the mismatch spread, the model's rows, the block rows and the areas come from the CI run of 648646c, a whole `signoff run` of every configuration. The trim sweeps come from `make characterise` at commit 9d46f57, whose circuit is that of 648646c. The tables between the generated markers and the plots named datasheet_*.png are written by `make datasheet` (benches/plot_datasheet.py), which reads a run folder's spec/values.csv, the benches' printed figures and raw files, the sibling folders of the drawn blocks and doc/characterisation.csv. It checks the row values in values.csv against the bench logs and stops when they differ. For the figures here it ran as
 
-    make datasheet RUN=<build/signoff/hogpulse of that run> RUN_NAME="CI run of 2ab7e9b"
+    make datasheet RUN=<build/signoff/hogpulse of that run> RUN_NAME="CI run of 648646c"
 
 <!-- begin generated by benches/plot_datasheet.py: source -->
 
-The generated tables and plots were last written from the CI run of 2ab7e9b, whose whole transmitter ran combiner, cap_bank and tunable_resistor from extraction, and from the sweep table whose header reads "Generated by benches/characterise.py (make characterise) from the pulse bench's sweep mode, code 11, single pulses, combiner, bank and resistor extracted, schematic elsewhere, at commit 9d46f57; edit that script, not this file."
+The generated tables and plots were last written from the CI run of 648646c, whose whole transmitter ran combiner, cap_bank and tunable_resistor from extraction, and from the sweep table whose header reads "Generated by benches/characterise.py (make characterise) from the pulse bench's sweep mode, code 11, single pulses, combiner, bank and resistor extracted, schematic elsewhere, at commit 9d46f57; edit that script, not this file."
 
 <!-- end generated: source -->

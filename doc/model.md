@@ -17,9 +17,11 @@ The model bench (benches/model.py, bench `model`, every corner) fits the paramet
 5. All the common part's amplitudes are solved together, and the solve also holds C's Fourier transform at 100 to 900 MHz to the transistors'. Without those rows the lines below 1 GHz, which come from parts of C some 60 dB under the pulse, came out up to 10 dB high, and lf_reject would have been wrong by that much.
 6. The terms go to model_parameters.txt in the run folder (one line per term: code, part, t0, a, f, tau, phi), which the model reads at time zero.
 
-Then Verilator builds the model and its testbench (model/testbench.sv), and the testbench drives 4096 PRBS15 bits (seed 0x2A5B, 48.5 % ones) at 100 Mpulse/s, once per code. Icarus runs the same sources and gave the same rfout within 1e-14 V on 64 bits, but it needed 13 s for those 64 bits, so the long runs use Verilator (3.5 s per code).
+Then Verilator builds the model and its testbench (model/testbench.sv), and the testbench drives 4096 PRBS15 bits (seed 0x2A5B, 48.5 % ones) at 100 Mpulse/s, once per code. Icarus runs the same sources and gave the same rfout within 1e-14 V on 64 bits, but it needed 13 s for those 64 bits, so the long runs use Verilator (3.5 s per code). The pytest cases in tests/test_model.py run the model in Icarus against its own equation on a few bits, with both polarities, overlapping tails, garbled parameter files and code 00.
 
 ## Figures
+
+The CI run of 648646c gave lf_reject 30.5, 29.6, 33.4, 29.9 and 32.4 dB (tt, ss_hot, ff_cold, sf, fs) against 30.6, 30.4, 32.7, 30.5 and 32.1 dB from the pair, a peak-to-peak error of 2.75 % at worst (fs), and at tt an agreement correlation of 0.997 with a worst peak-to-peak error of -2.3 %. The planted fault of the output series capacitor took lf_reject to 1.5 dB at ss_hot and 8.4 dB at ff_cold in scratch runs, and the CI run's fault check caught it.
 
 All from the model unless the name says pair or agreement.
 
@@ -40,4 +42,4 @@ Each pulse in a random stream is taken to be the steady pulse of its polarity, w
 
 ## Limits of the fit
 
-The common part is fitted within 20 to 30 % rms at tt, where it is 3 % of the pulse, so the model's in-band lines are good to a few dB only. The model's D also has far more content below 100 MHz than the transistors' (about 65 dB at 100 MHz), which does not move lf_reject, because the common part's lines lie 10 dB or more above it, but it does move the line heights below 1 GHz, where the continuum is that content. The worst line of both the model and the pair lies far out of band (8 to 10 GHz for the model, 100 MHz for the pair), where the continuum has faded by 50 dB or more, so line_db says little about the band. The stretch row is printed and missed.
+The common part is fitted within 20 to 30 % rms at tt, where it is 3 % of the pulse, so the model's in-band lines are good to a few dB only. The model's D also has far more content below 100 MHz than the transistors' (about 65 dB at 100 MHz), which does not move lf_reject, because the common part's lines lie 10 dB or more above it, but it does move the line heights below 1 GHz, where the continuum is that content. The model's worst line lies at 8.4 to 10.1 GHz, around the pulse's second harmonic, which the output buffer makes alike for both polarities, so it is part of C and comes out as lines about 30 dB over the continuum there. The pair alone puts its worst line below 1 GHz, where the model's continuum is too high. In band the model's lines stand 3.6 to 4.3 dB over the continuum. The stretch row is printed and missed at every corner.
