@@ -31,7 +31,7 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - The buffer's current step through the choke is common to both polarities and makes spectral lines at multiples of 100 MHz.
      - blocking
      - Third-order high-pass output network and soft window edges.
-     - pulse bench ``lf_common_db`` at every corner (46 dB worst). The model's PSD row comes with the model and is pending.
+     - pulse bench ``lf_common_db`` at every corner (46 dB worst); model bench ``lf_reject`` at every corner (29.6 dB worst, ss_hot, CI run of 648646c); the planted fault of the output series capacitor, caught by ``lf_reject``
    * - R5
      - The width NMOS sat between the tank and vmid, so its gate drive followed the tank swing and its damping depended on polarity.
      - blocking
@@ -135,7 +135,7 @@ The plan was reviewed twice before design work, by hand calculation on the speci
    * - M1
      - The model's plan first fitted the common part C as three groups of three damped oscillations. On the transistors' pairs that missed C by 19 to 75 % rms and single lines below 1 GHz by 5 to 26 dB, and at ff_cold it read lf_reject 27.5 dB against 33.2 dB from the pair.
      - should fix
-     - The groups now carry more poles (the tank's and the output network's poles shared between groups), and the solve holds C's transform at 100 to 900 MHz to the transistors'. The bench also prints lf_reject of the same bits made of the steady pair alone. Model against pair over the five corners in scratch runs of the model bench: 30.5/30.6, 29.6/30.4, 33.4/32.7, 29.9/30.5 and 32.4/32.1 dB (tt, ss_hot, ff_cold, sf, fs). C itself is still fitted only within 20 to 30 % rms at tt (doc/model.md).
+     - The groups now carry more poles (the tank's and the output network's poles shared between groups), and the solve holds C's transform at 100 to 900 MHz to the transistors'. The bench also prints lf_reject of the same bits made of the steady pair alone. Model against pair over the five corners in scratch runs of the model bench: 30.5/30.6, 29.6/30.4, 33.4/32.7, 29.9/30.5 and 32.4/32.1 dB (tt, ss_hot, ff_cold, sf, fs). C itself is still fitted only within 20 to 30 % rms at tt (doc/model.md, doc/failure_model_common_fit.md).
      - model bench, ``lf_reject_db`` against ``lf_reject_pair_db``, every corner; pytest ``test_pulse_fit``
    * - M2
      - The fitted differential part has about 65 dB more content below 100 MHz than the transistors', so the worst line that line_db names is at 8 to 10 GHz for the model and at 100 MHz for the pair.
@@ -157,3 +157,8 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - minor
      - Restated in doc/model.md with these figures. Its spectral weight is about 31 dB under the in-band continuum.
      - doc/model.md
+   * - M6
+     - The model's first testbench waited a negative time before its first clock edge, which both simulators took as a very long wait, so its sampling loop never ended and filled the disk.
+     - blocking
+     - The first edge waits its own time, and the sampling loop stops with an error after 20 million samples (doc/failure_model_testbench_delay.md).
+     - model bench, every corner; pytest ``test_model``

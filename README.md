@@ -35,7 +35,7 @@ The tank coil (2.0 nH), the choke (3.4 nH) and the shunt coil at rfout (2.6 nH),
 
 ## Results
 
-The figures below come from the whole CI run of commit 648646c (`.ci/run` on a clean clone with an empty HOME on an 8-core machine, otherwise idle): 17.7 minutes of wall time and 110 core-minutes (user and system time), within the 150 core-minutes that a 2-core machine allows in CI's 120 minutes. The transistor figures are the same as in the earlier CI run of 57615c5, because no circuit changed since. They are read from the 648646c run's bench logs and build/signoff/hogpulse/spec/table.md. The whole transmitter runs the extracted netlists of the combiner, cap_bank and tunable_resistor (capacitance only, parallel fingers merged into one device by `make extracted`) and the schematics of the bias, impulse generator, on/off control and output buffer, with estimated wires between the blocks. So every transistor figure is from the schematic with an extracted combiner, bank and resistor, and the rows marked model come from the real-number model fitted to those transistors at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), sf and fs (1.2 V, 27 C). Rows that are not met are listed in signoff/pending with their reasons.
+The figures below come from the whole CI run of commit 648646c (`.ci/run` on a clean clone with an empty HOME on an 8-core machine, otherwise idle): 17.7 minutes of wall time and 110 core-minutes (user and system time), within the 150 core-minutes that a 2-core machine allows in CI's 120 minutes. The transistor figures are the same as in the earlier CI run of 57615c5, because no circuit changed since. The next whole run, of 915fac3, whose changes were in the model's tests and documents, took 20.3 minutes and 132 core-minutes and gave exactly the same row figures. They are read from the 648646c run's bench logs and build/signoff/hogpulse/spec/table.md. The whole transmitter runs the extracted netlists of the combiner, cap_bank and tunable_resistor (capacitance only, parallel fingers merged into one device by `make extracted`) and the schematics of the bias, impulse generator, on/off control and output buffer, with estimated wires between the blocks. So every transistor figure is from the schematic with an extracted combiner, bank and resistor, and the rows marked model come from the real-number model fitted to those transistors at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), sf and fs (1.2 V, 27 C). Rows that are not met are listed in signoff/pending with their reasons.
 
 Every bench runs at the trims in benches/trims.csv, which `make trims` writes from the pulse bench's whole-range search (capacitor code for a centre nearest 4.1 GHz, then width for a 1.5 GHz band). Steady pulses are pulses in a running 100 Mpulse/s stream. Band edges are the worst over the codes and both polarities.
 
