@@ -72,16 +72,21 @@ datasheet: setup
 
 # Crossings of the supply, temperature and passive ranges, run once outside CI (doc/crossings.md).
 # Each run is one signoff sim on one core, and JOBS of them run at a time.
-CROSSINGS := ss_cold ff_hot ss_hot_bcs ff_cold_wcs
-CROSSING_BENCHES := hogpulse/pulse hogpulse/burst combiner/kicks tunable_resistor/resistor cap_bank/bank
-CROSSING_RUNS := $(foreach bench,$(CROSSING_BENCHES),$(foreach corner,$(CROSSINGS),build/crossings/$(bench)/$(corner).log))
+# ss_cold is signed off for the whole transmitter and sf for the combiner, so each runs elsewhere as a crossing.
+CROSSINGS := ff_hot ss_hot_bcs ff_cold_wcs
+TRANSMITTER_CROSSINGS := sf $(CROSSINGS)
+BLOCK_CROSSINGS := ss_cold $(CROSSINGS)
+TRANSMITTER_BENCHES := hogpulse/pulse hogpulse/burst
+BLOCK_BENCHES := combiner/kicks tunable_resistor/resistor cap_bank/bank
+CROSSING_RUNS := $(foreach bench,$(TRANSMITTER_BENCHES),$(foreach corner,$(TRANSMITTER_CROSSINGS),build/crossings/$(bench)/$(corner).log)) \
+    $(foreach bench,$(BLOCK_BENCHES),$(foreach corner,$(BLOCK_CROSSINGS),build/crossings/$(bench)/$(corner).log))
 JOBS ?= 3
 
 crossings: setup layout extracted
 	rm -rf build/crossings
 	mkdir -p build/crossings
 	-JOBS=$(JOBS) /usr/bin/time -f %e -o build/crossings/trims.seconds \
-	    python3 benches/search_trims.py signoff/crossings/hogpulse.toml benches/trims_crossings.csv $(CROSSINGS)
+	    python3 benches/search_trims.py signoff/crossings/hogpulse.toml benches/trims_crossings.csv $(TRANSMITTER_CROSSINGS)
 	-/usr/bin/time -f %e -o build/crossings/runs.seconds $(MAKE) --no-print-directory -j $(JOBS) $(CROSSING_RUNS)
 	python3 benches/crossings_table.py build/crossings doc/crossings.csv
 

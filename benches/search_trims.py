@@ -3,7 +3,8 @@
 
     search_trims.py [CONFIG TABLE [CORNER...]]   default: signoff/hogpulse.toml into benches/trims.csv (make trims)
 
-Corners named after the table are searched alone, in place of every corner of the configuration.
+Corners named after the table are searched alone, and the table keeps its rows for the configuration's other
+corners. Rows of corners that the configuration no longer has are dropped.
 """
 import os
 import pathlib
@@ -73,8 +74,11 @@ def main():
             print(f"{corner}: no trims, {error}", file=sys.stderr)
 
     # a corner whose search failed is left out, so every bench that needs its trims fails there
+    kept = trims.read_table(ROOT / table) if chosen_corners and (ROOT / table).exists() else {}
+    kept.update(found)
+    rows = {corner: kept[corner] for corner in corners(config) if corner in kept}
     (ROOT / table).parent.mkdir(parents=True, exist_ok=True)
-    trims.write_table(ROOT / table, found)
+    trims.write_table(ROOT / table, rows)
     for corner, (code, width) in found.items():
         print(f"{corner}: cap code {code}, width {width:.4f} V")
     if failed:

@@ -121,8 +121,12 @@ def solve(t, y, groups, part, frequencies=None, weight=SPECTRAL_WEIGHT, from_zer
     """Amplitudes and phases of every group's poles, fitted together, as Terms.
 
     from_zero adds a heavy row per group that starts its sum at zero, because a step at the
-    start would put a 1/f tail under the whole low-frequency spectrum.
+    start would put a 1/f tail under the whole low-frequency spectrum. A group left without a
+    pole (every pole of its span outlived the slot) adds no term.
     """
+    groups = [(start, poles) for start, poles in groups if len(poles)]
+    if not groups:
+        return []
     matrix = np.array([column for start, poles in groups for column in _columns(t, start, poles)]).T
     rows, target = [matrix], [y]
     if from_zero:

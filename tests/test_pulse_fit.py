@@ -46,6 +46,18 @@ def test_solve_recovers_amplitude_and_phase():
     assert terms[0].phase == pytest.approx(-0.7, abs=1e-6)
 
 
+def test_solve_skips_a_group_without_poles():
+    # ss_cold's window opening left no pole that decays within the slot
+    t = np.arange(0, 3e-9, FIT_STEP)
+    y = ring(t, 0.5e-9, 0.1, 4.1e9, 400e-12, 0.3)
+    poles = pencil_poles(y[t >= 0.5e-9], FIT_STEP, 2)
+    alone = solve(t, y, [(0.5e-9, poles)], "common")
+    with_empty = solve(t, y, [(0.1e-9, np.array([])), (0.5e-9, poles)], "common")
+    assert [term.amplitude for term in with_empty] == pytest.approx([term.amplitude for term in alone], rel=1e-9)
+    assert solve(t, y, [(0.1e-9, np.array([]))], "common") == []
+    assert np.all(evaluate([], t) == 0)
+
+
 def test_pencil_rejects_nan_and_short_input():
     with pytest.raises(ValueError):
         pencil_poles(np.array([0.0, np.nan] * 20), FIT_STEP, 2)
