@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation on the specification and the plan alone, with nothing simulated. The first review found R1 to R9, and the plan was fixed for each of them before the first circuit. The second review found C1 to C3, which were taken into the first circuit. The first circuit was then reviewed as netlists and waveforms, which found F1 to F7. F8 to F12 were found while mending them. The real-number model's plan was changed to fit the model to the whole transmitter's steady pulses at each corner instead of assembling it from block runs, because the common part that carries the lines is a small difference between two whole-circuit pulses that no sum of block figures reproduces. That changed plan was reviewed before the model was built, on the transistor results of the CI run of 2ab7e9b with scripts of the review's own, which found M1 to M5. The table gives each failing case, its severity, the fix, and the run or test that now covers it. Runs named for R1 to C3 are on the schematic; F1 to F12 and M1 to M5 name their own runs.
+The plan was reviewed twice before design work, by hand calculation on the specification and the plan alone, with nothing simulated. The first review found R1 to R9, and the plan was fixed for each of them before the first circuit. The second review found C1 to C3, which were taken into the first circuit. The first circuit was then reviewed as netlists and waveforms, which found F1 to F7. F8 to F12 were found while mending them. The real-number model's plan was changed to fit the model to the whole transmitter's steady pulses at each corner instead of assembling it from block runs, because the common part that carries the lines is a small difference between two whole-circuit pulses that no sum of block figures reproduces. That changed plan was reviewed before the model was built, on the transistor results of the CI run of 2ab7e9b with scripts of the review's own, which found M1 to M5. The review of the drawn core and the model found K1 to K4, L2 and X1, and the review of the planned kick path A1 to A5. The kick path's own plan (doc/kick_path.md) was then reviewed again, with simulations of the review's own on the scratch timing core and the new combiner gating, which found B1 to B7. That plan is not built, so most of those rows name what is planned and the pending row that holds the miss. The table gives each failing case, its severity, the fix, and the run or test that now covers it. Runs named for R1 to C3 are on the schematic; F1 to F12 and M1 to M5 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -162,3 +162,88 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - blocking
      - The first edge waits its own time, and the sampling loop stops with an error after 20 million samples (doc/failure_model_testbench_delay.md).
      - model bench, every corner; pytest ``test_model``
+   * - K1
+     - The nominal asymmetry (-1.4 % at tt, +1.5 % at ss_hot) comes from the kick path. Push is formed by a NOR2 with series PMOS and pull by a NAND2, and the kicks differ by 6 to 10 ps in width at tt. Equal bench kicks into the combiner and tank still give -4.9 % at tt and -7.7 % at ss_cold on the tank (kick-pair bench).
+     - blocking
+     - Not built. The planned gating (one input inverter per side and a nand2 per unit and side) was tried in a scratch copy, where the pull side's extra inverter held it 22 ps behind push until an always-on transmission gate per unit held push back (doc/kick_path.md). It does not pass kicks at ss_hot and ss_cold yet (B2).
+     - kick-pair bench ``tank_asym_pct`` (reported) at every corner; asym row (pending)
+   * - K2
+     - The combiner's locked push-pull row ran its 30 samples at tt only. On the generator's own kicks push gives 0.198 pC against 0.284 pC for pull at ss_hot (-35.8 %), +19.1 % at ff_cold, +6.8 % at sf and -6.3 % at fs, and the net charge would move vmid by -56.7 mV at ss_hot and +28.3 mV at ff_cold once a stream settles.
+     - blocking
+     - New own rows in signoff/combiner.toml at all five of its corners: push against pull on the generator's kicks within 3 %, and vmid's settled shift within 10 mV, from the net charge and vmid's resistance to DC from two operating points. Both miss at ss_hot, ff_cold, sf and fs and are pending. The cause is in the source mirrors (doc/failure_combiner_mirror_lengths.md). The mend is not built.
+     - combiner configuration, bench generator_kicks, rows ``push_pull_nominal`` and ``vmid_shift``
+   * - K3
+     - The kick spacing rested on femtofarads nobody drew: ramp_s has no capacitor, and 3 fF there moves the spacing from 115 to 148 ps.
+     - serious
+     - Not built. The planned core puts 25 to 125 fF of MIM on every ramp node and 3 fF of estimated wire on each timing node. The kick delay's and the close delay's ramps are still 5.4 to 11 fF.
+     - pending (kick path)
+   * - K4
+     - The kicks, not the tank, set the pulse centre: 143 to 170 ps kicks overlap a 119 to 129 ps spacing at ss_hot, so the code runs to the bank's end, and at ss_cold the lower edge is 3.08 GHz and the narrow band 1.305 GHz.
+     - blocking
+     - ss_cold is now a signed-off corner, and its misses (band_low 3.0795 GHz, bw_narrow 1.3046 GHz, lag -7.05 ps, sum 12.8 dB, code 0) are pending. The planned charge-packet core keeps both widths at 0.87 of the spacing at every corner in scratch runs, which ends the overlap. It is not built.
+     - pulse bench at ss_cold; cap_code_margin (pending)
+   * - L2
+     - The combiner's common centroid was broken by a tap in the PMOS source row, the switches had no dummies, the source nodes carried 18.5 to 10.9 fF, and a reordered array would pass LVS.
+     - serious
+     - Not built in the product. The redraw waits for the combiner's new gating.
+     - pending
+   * - X1
+     - The crossings' misses at ss with 1.08 V and -40 C stood in doc/crossings.md only.
+     - serious
+     - ss_cold replaces sf among the whole transmitter's corners, so its rows are signed off and its misses pending. sf moved to the crossings of the whole transmitter (signoff/crossings/sf.toml), and the block configurations keep ss_cold as a crossing. The crossings were not run again.
+     - the lock's corners; signoff/pending
+   * - A1
+     - Releasing the second kick from the tank's own swing needs about 6 ps from crossing to switch against about 100 ps of gates, and a 20 mV trip offset parts the polarities by 16 ps at code 01.
+     - serious
+     - Dropped. The spacing comes from charge packets instead (doc/kick_path.md).
+     - doc/kick_path.md
+   * - A2
+     - An energy cap of 20 pJ left 0.1 pJ for the ramps' MIM.
+     - serious
+     - The change may use up to 21 pJ at tt. The first core's charge puts it at about 21.1 pJ (B7), so the ramps are to be slowed by current rather than grown in capacitance.
+     - energy row and the per-block table
+   * - A4
+     - The asymmetry's first-order term lacked its omega^2/2 factor, and following the tank had no pass line.
+     - minor
+     - Factor restored in doc/kick_path.md. The pulse bench's spacing, width and skew rows come with the new generator and are pending until then.
+     - pending
+   * - A5
+     - Moving sf out of the whole transmitter's corners would leave the corner where push and pull part most unsigned.
+     - serious
+     - sf and fs are corners of the combiner's configuration. Its 30-sample row still runs at tt only, and the new nominal rows run at all five.
+     - combiner configuration, ``push_pull_nominal``
+   * - B1
+     - With identical kicks on both wires the planned gating left the pull switch gate 22 ps behind push at tt and 32 to 34 ps behind at ss_cold and ss_hot, and 15 to 25 ps wider, which with B5's spacing sigma would give an asymmetry sigma of 3.6 %.
+     - blocking
+     - An always-on transmission gate per unit in the push path brought the skew to 3.6 to 6.4 ps at tt, ff_cold and fs in the scratch transmitter. A splitter whose two branches are alike by construction is the next step. Not built.
+     - doc/kick_path.md
+   * - B2
+     - At ss_hot and ss_cold the planned gating passes only 41 to 46 % of a 90 ps kick's charge, because the 24u/12u input inverters do not swing within the kick. In the scratch transmitter no pulse came out at either corner.
+     - blocking
+     - Not mended. The gating has to pass 90 ps at the slow corners before the generator can shorten its kicks.
+     - doc/kick_path.md
+   * - B3
+     - The first charge-packet core did not cancel the threshold: its packets were still 52 to 60 mV from their ramp at the crossing, because precharge and packet holders overlapped the share.
+     - blocking
+     - The core is sequenced (holders released first, precharge off with the share, ramp current after it). Both widths then agree within 2 ps at six corners in scratch runs, but the spacing still spreads by 9 % (B4).
+     - doc/kick_path.md
+   * - B4
+     - The spacing follows the ramp current's rise with supply: plus and minus 15 % between 1.08 and 1.32 V at tt, and up to 31 ps at the crossings.
+     - serious
+     - A cascoded or longer-channel ramp source is planned. Not built.
+     - doc/kick_path.md
+   * - B5
+     - The first core's spacing has a sigma of 4.0 ps over 30 mismatch seeds.
+     - serious
+     - Sizing for about 1 ps sigma is planned, with a 30-seed spacing row. Not built.
+     - doc/kick_path.md
+   * - B6
+     - The tank's half period at the chosen code is 121.2 to 122.5 ps at all five corners, so switching the ramp current with the capacitor code would correct the code twice.
+     - serious
+     - The spacing is to be held constant. The first cut's code fingers are dropped from the plan.
+     - doc/kick_path.md
+   * - B7
+     - The first core's charge puts the energy at tt at about 21.1 pJ against the 21 pJ this change may use.
+     - serious
+     - The energy is to be recounted from the simulated core, with the time set by current rather than capacitance.
+     - energy row
