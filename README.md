@@ -35,44 +35,47 @@ The tank coil (2.0 nH), the choke (3.4 nH) and the shunt coil at rfout (2.6 nH),
 
 ## Results
 
-The figures below come from the whole CI run of commit 648646c (`.ci/run` on a clean clone with an empty HOME on an 8-core machine, otherwise idle): 17.7 minutes of wall time and 110 core-minutes (user and system time), within the 150 core-minutes that a 2-core machine allows in CI's 120 minutes. The transistor figures are the same as in the earlier CI run of 57615c5, because no circuit changed since. The next whole run, of 915fac3, whose changes were in the model's tests and documents, took 20.3 minutes and 132 core-minutes and gave exactly the same row figures. They are read from the 648646c run's bench logs and build/signoff/hogpulse/spec/table.md. The whole transmitter runs the extracted netlists of the combiner, cap_bank and tunable_resistor (capacitance only, parallel fingers merged into one device by `make extracted`) and the schematics of the bias, impulse generator, on/off control and output buffer, with estimated wires between the blocks. So every transistor figure is from the schematic with an extracted combiner, bank and resistor, and the rows marked model come from the real-number model fitted to those transistors at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), sf and fs (1.2 V, 27 C). Rows that are not met are listed in signoff/pending with their reasons.
+The figures below come from the whole CI run of commit a135731 (`.ci/run` on a clean clone with an empty HOME on an 8-core machine): 19.9 minutes of wall time and 128 core-minutes (user and system time), within the 150 core-minutes that a 2-core machine allows in CI's 120 minutes. A scratch simulation of another worker shared the machine for the first ten minutes of that run. The circuits are those of the earlier CI runs of 57615c5 and 648646c, and the figures of tt, ss_hot, ff_cold and fs agree with those runs within 4 mV of peak-to-peak and 0.01 GHz. They are read from the a135731 run's bench logs and build/signoff/hogpulse/spec/table.md. The whole transmitter runs the extracted netlists of the combiner, cap_bank and tunable_resistor (capacitance only, parallel fingers merged into one device by `make extracted`) and the schematics of the bias, impulse generator, on/off control and output buffer, with estimated wires between the blocks. So every transistor figure is from the schematic with an extracted combiner, bank and resistor, and the rows marked model come from the real-number model fitted to those transistors at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), ss_cold (1.08 V, -40 C, passives wcs) and fs (1.2 V, 27 C). ss_cold took the place of sf, which now runs with the crossings. Rows that are not met are listed in signoff/pending with their reasons.
 
 Every bench runs at the trims in benches/trims.csv, which `make trims` writes from the pulse bench's whole-range search (capacitor code for a centre nearest 4.1 GHz, then width for a 1.5 GHz band). Steady pulses are pulses in a running 100 Mpulse/s stream. Band edges are the worst over the codes and both polarities.
 
-| Figure (pulse bench) | Unit | tt | ss_hot | ff_cold | sf | fs |
+| Figure (pulse bench) | Unit | tt | ss_hot | ff_cold | ss_cold | fs |
 |---|---|---|---|---|---|---|
-| Capacitor code |  | 2 | 0 | 8 | 3 | 1 |
-| Width setting | V | 0.675 | 0.776 | 0.660 | 0.750 | 0.600 |
-| Lower -10 dB edge, wide | GHz | 3.27 | 3.18 | 3.28 | 3.27 | 3.28 |
-| Upper -10 dB edge, wide | GHz | 4.92 | 4.82 | 4.90 | 4.91 | 4.93 |
-| Bandwidth, wide, worst code | GHz | 1.50 | 1.52 | 1.52 | 1.50 | 1.49 |
-| Bandwidth, narrow, worst code | GHz | 1.23 | 1.23 | 1.16 | 1.21 | 1.26 |
-| Peak-to-peak, code 11 | mV | 471 | 311 | 555 | 442 | 498 |
-| Asymmetry, code 11 | % | -1.4 | +1.5 | -1.3 | -1.1 | -1.4 |
-| Asymmetry, code 10 | % | -1.2 | +1.2 | -1.4 | -0.9 | -1.4 |
-| Asymmetry, code 01 | % | -1.5 | +1.0 | -1.6 | -1.2 | -1.5 |
-| Lag of data 0 (inverted) behind data 1, worst code | ps | +0.2 | -1.7 | +1.2 | +0.5 | +0.5 |
-| Sum of data 1 and data 0 under the pulse, worst code | dB | 19.2 | 21.6 | 17.6 | 20.4 | 17.8 |
-| First pulse after 200 ns idle, delay, code 11 | ps | -0.0 | +0.1 | +0.1 | -0.1 | -0.0 |
-| First pulse after 200 ns idle, peak-to-peak, code 11 | % | +0.2 | +0.2 | -0.2 | +0.1 | +0.5 |
-| Common part under the peak below 1 GHz, worst code | dB | 47 | 47 | 47 | 46 | 48 |
+| Capacitor code |  | 2 | 0 | 8 | 0 | 1 |
+| Width setting | V | 0.675 | 0.776 | 0.660 | 0.608 | 0.600 |
+| Lower -10 dB edge, wide | GHz | 3.27 | 3.17 | 3.28 | 3.08 | 3.28 |
+| Upper -10 dB edge, wide | GHz | 4.91 | 4.82 | 4.90 | 4.72 | 4.93 |
+| Bandwidth, wide, worst code | GHz | 1.50 | 1.52 | 1.52 | 1.52 | 1.49 |
+| Bandwidth, narrow, worst code | GHz | 1.226 | 1.234 | 1.164 | 1.305 | 1.262 |
+| Peak-to-peak, code 11 | mV | 467 | 308 | 551 | 303 | 494 |
+| Asymmetry, code 11 | % | -1.4 | +1.5 | -1.3 | +3.1 | -1.4 |
+| Asymmetry, code 10 | % | -1.2 | +1.2 | -1.4 | +2.6 | -1.4 |
+| Asymmetry, code 01 | % | -1.5 | +1.0 | -1.6 | +2.8 | -1.5 |
+| Lag of data 0 (inverted) behind data 1, worst code | ps | +0.2 | -1.7 | +1.2 | -7.0 | +0.5 |
+| Sum of data 1 and data 0 under the pulse, worst code | dB | 19.2 | 21.6 | 17.6 | 12.8 | 17.8 |
+| First pulse after 200 ns idle, delay, code 11 | ps | -0.0 | +0.1 | +0.1 | -0.4 | -0.0 |
+| First pulse after 200 ns idle, peak-to-peak, code 11 | % | +0.2 | +0.2 | -0.2 | -0.3 | +0.5 |
+| Common part under the peak below 1 GHz, worst code | dB | 47 | 47 | 47 | 44 | 48 |
+| Tank asymmetry on equal bench kicks, worst code (kick_pair bench, reported) | % | -4.9 | -4.0 | -2.2 | -7.7 | -4.0 |
 
 The low-frequency estimate (`lf_common_db`) is how far the part common to a data-1 and a data-0 pulse lies under the pulse's peak spectral density below 1 GHz. It is reported, not bound. The model's rows below judge the random-data spectrum itself.
 
 | Row | Limit | Result | Bench and corners |
 |---|---|---|---|
-| Bits right, 32 PRBS7 bits at 100 Mpulse/s | 32 | 32, weakest slot's correlation with the reference pair 0.98 | prbs, tt |
+| Bits right, 32 PRBS7 bits at 100 Mpulse/s | 32 | 32, weakest slot's correlation with the reference pair 0.975 | prbs, tt |
 | Energy per pulse, bias and reference included | at most 25 pJ | 19.9 pJ | prbs, tt |
 | Bits right, burst 110100 | 6 | 6 at every corner | burst, all five |
 | Bits right with clk high for 2 ns and for 8 ns | 6 | 6 at every corner | duty, all five |
 | Worst pulse's peak-to-peak against its reference, clk high 2 ns and 8 ns | within 10 % | -1.7 % worst | duty, all five |
 | Asymmetry, mean and 3 sigma over 30 fixed-seed samples | within 6 % | mean -1.4 %, sigma 1.67 %, so -6.4 to +3.6 % (not met, pending) | mismatch, tt |
 | Planted circuit fault caught | caught | caught by the burst row | faults, every corner |
-| Random-data PSD peak over its highest point below 1 GHz, worst code (model) | at least 20 dB | 29.6 dB worst (ss_hot); the same bits made of the steady pair alone give 30.4 dB | model, all five |
+| Random-data PSD peak over its highest point below 1 GHz, worst code (model) | at least 20 dB | 29.6 dB worst (ss_hot), 30.0 dB at ss_cold | model, all five |
 | Model's peak-to-peak against the transistors', code 11, worst polarity (model) | within 10 % | 2.75 % worst (fs) | model, all five |
-| Highest spectral line over the continuum beside it, stretch (model) | at most 3 dB | 29.6 to 50.8 dB, missed, at 8.4 to 10.1 GHz where the continuum has faded; in band 3.6 to 4.3 dB | model, all five |
+| Highest spectral line over the continuum beside it, stretch (model) | at most 3 dB | 30.7 to 50.8 dB, missed, between 6.5 and 10.1 GHz where the continuum has faded | model, all five |
 | 16 prbs bits on the transistors against the model driven by the same bits (model and schematic) | reported | worst slot correlation 0.997, peak-to-peak -2.3 % | model, tt |
 | Planted model fault caught | caught | the output series capacitor 162 um wide is caught by lf_reject | faults, every corner |
+| Combiner push against pull charge on the generator's own kicks, code 11 | within 3 % | +1.4 % tt, -35.8 % ss_hot, +19.1 % ff_cold, +6.8 % sf, -6.3 % fs (not met, pending) | combiner, generator_kicks, all five of its corners |
+| vmid's settled shift in a 100 Mpulse/s stream | within 10 mV | +2.4 mV tt, -56.7 mV ss_hot, +28.3 mV ff_cold, +10.4 mV sf, -10.9 mV fs (not met, pending) | combiner, generator_kicks, all five of its corners |
 
 Energy per pulse at tt, by block (prbs bench, each block's supply metered by the testbench):
 
@@ -87,16 +90,17 @@ Energy per pulse at tt, by block (prbs bench, each block's supply metered by the
 
 The buffer draws its current only while the window is open. The window opens on the clock edge and closes about 3 ns after the kick, where the wide pulse has fallen about 41 dB below its peak. The close time was read from the buffer's metered current in a scratch prbs run at tt, and the 41 dB from the pulse bench's tt run in the CI run of 88ee9be.
 
-The drawn blocks (signoff/cap_bank.toml, signoff/tunable_resistor.toml and signoff/combiner.toml, extracted, tt, ss_hot and ff_cold) are DRC clean and match in LVS, and each ends SIGNOFF PASS. The bank's trim range is at least 13.7 % of 4.1 GHz (limit 12 %) on 15,822 um2, the resistor's width range at least 198 (limit 20) on 1,333 um2, and the combiner's push and pull kick charge at code 11 lies within -2.3 to +2.2 % at 3 sigma of 30 tt samples (limit 3 %) on 10,013 um2. That row's margin is thin (doc/failure_combiner_push_pull_spread.md).
+The drawn blocks (signoff/cap_bank.toml, signoff/tunable_resistor.toml and signoff/combiner.toml, extracted) are DRC clean and match in LVS. The bank and the resistor end SIGNOFF PASS at tt, ss_hot and ff_cold. The combiner's corners are now tt, ss_hot, ff_cold, sf and fs, and it ends SIGNOFF OPEN, because its own rows on the generator's kicks (above) miss at four of them. The bank's trim range is at least 13.7 % of 4.1 GHz (limit 12 %) on 15,822 um2, the resistor's width range at least 198 (limit 20) on 1,333 um2, and the combiner's push and pull kick charge at code 11 lies within -2.3 to +2.2 % at 3 sigma of 30 tt samples (limit 3 %) on 10,013 um2. That row's margin is thin (doc/failure_combiner_push_pull_spread.md).
 
 ## Known gaps
 
 - The asymmetry row is not met, if only just (-6.4 % at the lower end). The per-block budget (doc/mismatch_budget.md) puts almost all of the spread in the impulse generator's timing path (the ramp mirror's single small diode, the kick delay's starve diode and the width ramps), not in the combiner. Growing the two diodes did not narrow the spread over 10 samples, and the device behind the worst samples has not been found.
-- The capacitor code lands on the end of the bank at ss_hot (code 0). At code 0 the ss_hot centre is 4.03 GHz, already under the 4.1 GHz aim. The centre moves about 27 MHz per code, while ss_hot and ff_cold lie 255 to 300 MHz apart at any one code (doc/characterisation.csv, `make characterise`), because the kick widths and spacing do not follow the tank (doc/failure_kick_spacing.md). A shared inverter with a NAND2 per unit in the combiner passed shorter kicks at ss_hot in probe runs and cut the spread at code 7 from 370 to 234 MHz. That gating, with a new spacing and a re-centred tank, is the next step and is not built.
-- The sum of a steady data-1 and data-0 pulse lies 17.6 to 21.6 dB under the pulse against our own 20 dB, and misses at tt, ff_cold and fs. The common part lies in the first three half-cycles, whose lobes differ by up to 12 ps and 29 mV between the polarities, so the push and pull kicks still differ in shape.
-- At the crossings of the specification's ranges (doc/crossings.md, run once outside CI, on the circuit of commit 57615c5), ss at 1.08 V and -40 C misses two binding rows of the specification. Its lower -10 dB edge is 3.08 GHz, because the bank runs out at code 0 with the centre at 3.88 GHz, and its narrow band is 1.305 GHz. The polarity lag misses there too (-7.05 ps), the polarity sum misses at three of the four crossings, and the combiner's kick charge row misses at all four because its mean parts from zero over the corners. The transmitter still sends all six burst bits right at every crossing.
+- The kick path does not follow the tank. Its widths and spacing come from gate delays, so at ss_hot and ss_cold the kicks set the pulse centre and the capacitor code lands on the end of the bank (code 0). At ss_cold the pulse centre is 3.88 GHz even at code 0, and two binding rows miss there: the lower -10 dB edge (3.08 GHz) and the narrow band (1.305 GHz). The polarity lag misses there too (-7.0 ps). A kick path whose spacing and widths come from charge packets on four equal ramps was planned, reviewed (doc/design_review.rst, B1 to B7) and tried in scratch copies (doc/kick_path.md). Its first cut makes no pulse at ss_hot and ss_cold, because the planned combiner gating does not pass its shorter kicks there, so it is not in the product.
+- Push and pull charge part over the corners, by -35.8 % at ss_hot and +19.1 % at ff_cold on the generator's own kicks, and the net charge would move vmid by up to 57 mV in a settled stream. The combiner's sources copy bias diodes of other channel lengths (doc/failure_combiner_mirror_lengths.md). A scratch copy with one length per mirror cut the spread but missed the locked 30-sample row when drawn, and is not taken. The combiner's redraw for the review's L2 (taps, dummies, equal wiring, an asserted order) is not done.
+- The sum of a steady data-1 and data-0 pulse lies 12.8 to 21.6 dB under the pulse against our own 20 dB, and misses at tt, ff_cold, ss_cold and fs. The common part lies in the first three half-cycles, whose lobes differ by up to 12 ps and 29 mV between the polarities, so the push and pull kicks still differ in shape.
+- The crossings (doc/crossings.md, run once outside CI, on the circuit of commit 57615c5) have not been run again since ss_cold became a signed-off corner and sf a crossing. In that run ss at 1.08 V and -40 C gave the same misses as the ss_cold corner now shows in CI, the polarity sum missed at three of the four crossings, and the combiner's kick charge row missed at all four because its mean parts from zero over the corners. The transmitter still sent all six burst bits right at every crossing.
 - A stream settles vmid over about a microsecond, longer than any bench runs, so the steady pulses of the benches see vmid part of the way to its settled level.
-- The stretch row on spectral lines is missed at every corner. The worst line lies at 8.4 to 10.1 GHz, around the pulse's second harmonic, which the output buffer makes alike for both polarities, so it adds to the common part. In band the lines stand 3.6 to 4.3 dB over the continuum. The model fits the part common to both polarities only within 20 to 30 % rms, so its in-band lines are good to a few dB (doc/model.md).
+- The stretch row on spectral lines is missed at every corner. At four corners the worst line lies at 8.4 to 10.1 GHz, around the pulse's second harmonic, which the output buffer makes alike for both polarities, so it adds to the common part, and in band the lines stand 3.6 to 4.3 dB over the continuum. At ss_cold, whose polarity sum is only 12.8 dB, the worst line is at 6.5 to 6.9 GHz and the in-band lines stand 14.1 to 14.9 dB over the continuum (CI run of a135731). The model fits the part common to both polarities only within 20 to 30 % rms, so its in-band lines are good to a few dB (doc/model.md).
 
 ## Set-up and use
 
@@ -125,7 +129,9 @@ The raw-file reader in hogpulse/rawfile.py is our own because it has to refuse d
 | burst | deck | 110100 at every corner: bits right |
 | duty | deck | 110100 with clk high for 2 ns and for 8 ns: bits right and the worst pulse's peak-to-peak against its reference |
 | model | command (benches/model.py) | Per corner: fits the real-number model (model/hogpulse.sv) to the steady pairs of the mismatch deck, runs it in Verilator over 4096 PRBS15 bits at each code, and prints lf_reject, the worst line and the model's peak-to-peak error; at tt also the agreement with 16 prbs bits on the transistors (doc/model.md) |
-| bank, resistor, kicks | decks (benches/blocks/) | The drawn blocks' own rows: the tank's trim range, the resistor's width range, and the combiner's push and pull kick charge |
+| bank, resistor, kicks | decks (benches/blocks/) | The drawn blocks' own rows: the tank's trim range, the resistor's width range, and the combiner's push and pull kick charge on equal bench kicks |
+| generator_kicks | deck (benches/blocks/combiner_generator.sp) | In the combiner's configuration at all five of its corners: push and pull charge on the impulse generator's own kicks, and vmid's settled shift from their net charge and vmid's resistance to DC |
+| kick_pair | deck (benches/blocks/kick_pair.sp) | Equal bench kicks 122 ps apart into the combiner and the tank at the corner's trims, pull first and push first, and the tank's asymmetry per code |
 
 The stream decks run through benches/run_deck.py, which writes the corner's trims from benches/trims.csv into the run folder before ngspice starts. Steady pulses are the third and fourth of a 1010 stream (or the fifth and sixth of the pulse bench's 101010 stream). A slot's bit is decided by correlating it with the steady data-1 minus data-0 pair of a separate run at the same settings. The reference's own sign is fixed by its first half-cycle after the kick, and every slot must also reach half the median peak-to-peak of its run. Bench data is valid only from 1 ns before to 1 ns after each clock edge and carries the opposite bit outside that window, so a transmitter that samples data late sends the wrong polarity. Every simulation uses trapezoidal integration with trtol=1 and a 100 ps step limit, which gave the same peak-to-peak within 0.1 % and band edges within 4 MHz as a 4 ps limit (scratch run at tt, schematic).
 

@@ -13,13 +13,17 @@ The signed-off corners put every slow factor together (ss_hot: ss transistors, 1
 
 The two supply and temperature crossings keep the passives of their process's signed-off corner. For passives against transistors we kept the transistors, supply and temperature of the matching signed-off corner and swapped only the passives. Each crossing then differs from a signed-off corner in one respect, so a miss can be traced back to it. We found no reason to take other transistor extremes. The design has no HBT, and hbt simply follows res and cap.
 
+## Since the corners changed
+
+The whole transmitter now signs off ss_cold in place of sf, and the combiner signs off sf and fs as well. So the crossings are split by configuration. signoff/crossings/corners.toml holds the three crossings common to every configuration (ff_hot, ss_hot_bcs and ff_cold_wcs). The whole transmitter's crossing configuration adds sf (signoff/crossings/sf.toml), and the three block configurations add ss_cold (signoff/crossings/ss_cold.toml). The crossings have not been run again since that change, so every figure below is from the earlier run, in which ss_cold was a crossing of every configuration and sf a corner of the whole transmitter. The ss_cold figures of the whole transmitter now come from its own corner in CI, and its misses are in signoff/pending.
+
 ## Running the crossings
 
-signoff/crossings/ holds one configuration per block (hogpulse, combiner, tunable_resistor and cap_bank). Each one includes the block's signed-off configuration and signoff/crossings/corners.toml, so the benches, rows, limits and SPICE options are exactly the signed-off ones, and the four corners are added to its own. The folder is not in the Makefile's list of configurations, so `make test` and CI never run it.
+signoff/crossings/ holds one configuration per block (hogpulse, combiner, tunable_resistor and cap_bank). Each one includes the block's signed-off configuration and the crossing corners that its own corners lack, so the benches, rows, limits and SPICE options are exactly the signed-off ones. The folder is not in the Makefile's list of configurations, so `make test` and CI never run it.
 
 `make crossings` takes about 20 minutes on 3 cores (JOBS, 3 by default) and does three steps:
 
-1. benches/search_trims.py runs the pulse bench's whole-range trim search at the four crossings only and writes benches/trims_crossings.csv.
+1. benches/search_trims.py runs the pulse bench's whole-range trim search at the whole transmitter's four crossings only and writes benches/trims_crossings.csv.
 2. One `signoff sim` runs for each bench and corner on one core, JOBS of them at a time, with HOGPULSE_TRIMS pointing at that table. The benches are pulse and burst for the whole transmitter, and the blocks' own kicks (combiner), resistor (tunable_resistor) and bank (cap_bank).
 3. benches/crossings_table.py collects the row lines that signoff printed into doc/crossings.csv.
 
