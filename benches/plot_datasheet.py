@@ -21,7 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 import pulse  # noqa: E402
 from hogpulse import measure, read_raw, stimulus  # noqa: E402
 
-CORNERS = ["tt", "ss_hot", "ff_cold", "sf", "fs"]
+CORNERS = [corner["name"] for corner in tomllib.loads((ROOT / "signoff" / "hogpulse.limits.toml").read_text())["corner"]]
 CODES = ["11", "10", "01"]
 BAND_HZ = (3.1e9, 5.1e9)
 LF_LIMIT_HZ = 1e9

@@ -57,7 +57,7 @@ The whole transmitter's benches run at the five corners below, each with its own
 | tt | tt | 1.20 | 27 | typical | 2 | 0.675 |
 | ss_hot | ss | 1.08 | 85 | wcs | 0 | 0.776 |
 | ff_cold | ff | 1.32 | -40 | bcs | 8 | 0.660 |
-| sf | sf | 1.20 | 27 | typical | 3 | 0.750 |
+| ss_cold | ss | 1.08 | -40 | wcs | 0 | 0.608 |
 | fs | fs | 1.20 | 27 | typical | 1 | 0.600 |
 
 <!-- end generated: trims -->
@@ -70,34 +70,34 @@ Min and max are the extremes over the five corners, and typ is tt. The source co
 
 | Parameter | Conditions | Min | Typ | Max | Unit | Limit | Source | Run |
 |---|---|---|---|---|---|---|---|---|
-| Lower -10 dB edge | wide setting, worst code and polarity | 3.17 | 3.27 | 3.28 | GHz | at least 3.1 | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Upper -10 dB edge | wide setting, worst code and polarity | 4.82 | 4.91 | 4.93 | GHz | at most 5.1 | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| -10 dB bandwidth | wide setting, worst code and polarity | 1.49 | 1.50 | 1.52 | GHz | at least 1.4 | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| -10 dB bandwidth | narrow setting (width 0 V), worst code and polarity | 1.16 | 1.23 | 1.26 | GHz | at most 1.3 | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Peak-to-peak | code 11, smaller polarity | 308 | 467 | 551 | mV | at least 250 | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Peak-to-peak | code 11, mean of data 1 and data 0 | 311 | 471 | 555 | mV |  | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Peak-to-peak | code 10, mean of data 1 and data 0 | 260 | 398 | 463 | mV |  | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Peak-to-peak | code 01, mean of data 1 and data 0 | 190 | 295 | 337 | mV |  | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Asymmetry across corners | code 11 | -1.4 | -1.4 | +1.5 | % | reported | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Asymmetry across corners | code 10 | -1.4 | -1.2 | +1.2 | % | reported | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Asymmetry across corners | code 01 | -1.6 | -1.5 | +1.0 | % | reported | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Lag of data 0 (inverted) behind data 1 | worst code | -1.7 | +0.2 | +1.2 | ps | -5 to 5 | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Sum of data 1 and data 0 under the pulse | worst code | 17.6 | 19.2 | 21.6 | dB | at least 20 | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| First pulse after 200 ns idle, delay | code 11 | -0.08 | -0.05 | +0.08 | ps | -3 to 3 | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| First pulse after 200 ns idle, peak-to-peak | code 11 | -0.2 | +0.2 | +0.5 | % | -1 to 1 | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Common part under the peak below 1 GHz | worst code | 46 | 47 | 48 | dB | reported | schematic with extracted core | pulse, five corners, CI run of 648646c |
-| Asymmetry, mismatch | worst code, mean -3 sigma, mean, mean +3 sigma (sigma 1.67 %) | -6.4 | -1.4 | +3.6 | % | -6 to 6 | schematic with extracted core | mismatch, 30 samples at tt, CI run of 648646c |
-| Lag of data 0 (inverted), mismatch | worst code, mean -3 sigma, mean, mean +3 sigma (sigma 1.22 ps) | -3.9 | -0.2 | +3.5 | ps | reported | schematic with extracted core | mismatch, 30 samples at tt, CI run of 648646c |
-| Energy per pulse | 100 Mpulse/s, PRBS7, bias and reference included |  | 19.9 |  | pJ | at most 25 | schematic with extracted core | prbs, tt, CI run of 648646c |
-| Bits right | 32 PRBS7 bits at 100 Mpulse/s |  | 32 |  |  | at least 32 | schematic with extracted core | prbs, tt, CI run of 648646c |
-| Bits right | burst 110100 | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | burst, five corners, CI run of 648646c |
-| Bits right | burst 110100, clk high 2 ns | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | duty, five corners, CI run of 648646c |
-| Worst pulse's peak-to-peak against its reference | clk high 2 ns | -1.7 | -0.7 | -0.5 | % | -10 to 10 | schematic with extracted core | duty, five corners, CI run of 648646c |
-| Bits right | burst 110100, clk high 8 ns | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | duty, five corners, CI run of 648646c |
-| Worst pulse's peak-to-peak against its reference | clk high 8 ns | -1.6 | -0.6 | -0.5 | % | -10 to 10 | schematic with extracted core | duty, five corners, CI run of 648646c |
-| Random-data PSD peak over its highest point below 1 GHz | random BPSK data, 1 MHz resolution bandwidth | 29.6 | 30.5 | 33.4 | dB | at least 20 | model | model, ff_cold, fs, sf, ss_hot, tt, CI run of 648646c |
-| Highest spectral line over the continuum | random BPSK data, 1 MHz resolution bandwidth | 30.7 | 40.5 | 50.8 | dB | at most 3 (stretch) | model | model, ff_cold, fs, sf, ss_hot, tt, CI run of 648646c |
-| Model peak-to-peak against the transistors | absolute error, same corner | 0.9 | 2.7 | 2.8 | % | at most 10 | model | model, ff_cold, fs, sf, ss_hot, tt, CI run of 648646c |
+| Lower -10 dB edge | wide setting, worst code and polarity | 3.08 | 3.27 | 3.28 | GHz | at least 3.1 | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Upper -10 dB edge | wide setting, worst code and polarity | 4.72 | 4.91 | 4.93 | GHz | at most 5.1 | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| -10 dB bandwidth | wide setting, worst code and polarity | 1.49 | 1.50 | 1.52 | GHz | at least 1.4 | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| -10 dB bandwidth | narrow setting (width 0 V), worst code and polarity | 1.16 | 1.23 | 1.30 | GHz | at most 1.3 | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Peak-to-peak | code 11, smaller polarity | 303 | 467 | 551 | mV | at least 250 | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Peak-to-peak | code 11, mean of data 1 and data 0 | 308 | 471 | 555 | mV |  | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Peak-to-peak | code 10, mean of data 1 and data 0 | 253 | 398 | 463 | mV |  | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Peak-to-peak | code 01, mean of data 1 and data 0 | 182 | 295 | 337 | mV |  | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Asymmetry across corners | code 11 | -1.4 | -1.4 | +3.1 | % | reported | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Asymmetry across corners | code 10 | -1.4 | -1.2 | +2.6 | % | reported | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Asymmetry across corners | code 01 | -1.6 | -1.5 | +2.8 | % | reported | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Lag of data 0 (inverted) behind data 1 | worst code | -7.0 | +0.2 | +1.2 | ps | -5 to 5 | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Sum of data 1 and data 0 under the pulse | worst code | 12.8 | 19.2 | 21.6 | dB | at least 20 | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| First pulse after 200 ns idle, delay | code 11 | -0.41 | -0.05 | +0.08 | ps | -3 to 3 | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| First pulse after 200 ns idle, peak-to-peak | code 11 | -0.3 | +0.2 | +0.5 | % | -1 to 1 | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Common part under the peak below 1 GHz | worst code | 44 | 47 | 48 | dB | reported | schematic with extracted core | pulse, five corners, CI run of a135731 |
+| Asymmetry, mismatch | worst code, mean -3 sigma, mean, mean +3 sigma (sigma 1.67 %) | -6.4 | -1.4 | +3.6 | % | -6 to 6 | schematic with extracted core | mismatch, 30 samples at tt, CI run of a135731 |
+| Lag of data 0 (inverted), mismatch | worst code, mean -3 sigma, mean, mean +3 sigma (sigma 1.22 ps) | -3.9 | -0.2 | +3.5 | ps | reported | schematic with extracted core | mismatch, 30 samples at tt, CI run of a135731 |
+| Energy per pulse | 100 Mpulse/s, PRBS7, bias and reference included |  | 19.9 |  | pJ | at most 25 | schematic with extracted core | prbs, tt, CI run of a135731 |
+| Bits right | 32 PRBS7 bits at 100 Mpulse/s |  | 32 |  |  | at least 32 | schematic with extracted core | prbs, tt, CI run of a135731 |
+| Bits right | burst 110100 | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | burst, five corners, CI run of a135731 |
+| Bits right | burst 110100, clk high 2 ns | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | duty, five corners, CI run of a135731 |
+| Worst pulse's peak-to-peak against its reference | clk high 2 ns | -1.7 | -0.7 | +0.9 | % | -10 to 10 | schematic with extracted core | duty, five corners, CI run of a135731 |
+| Bits right | burst 110100, clk high 8 ns | 6 | 6 | 6 |  | at least 6 | schematic with extracted core | duty, five corners, CI run of a135731 |
+| Worst pulse's peak-to-peak against its reference | clk high 8 ns | -1.6 | -0.6 | +0.9 | % | -10 to 10 | schematic with extracted core | duty, five corners, CI run of a135731 |
+| Random-data PSD peak over its highest point below 1 GHz | random BPSK data, 1 MHz resolution bandwidth | 29.6 | 30.5 | 33.4 | dB | at least 20 | model | model, ff_cold, fs, ss_cold, ss_hot, tt, CI run of a135731 |
+| Highest spectral line over the continuum | random BPSK data, 1 MHz resolution bandwidth | 30.7 | 40.5 | 50.8 | dB | at most 3 (stretch) | model | model, ff_cold, fs, ss_cold, ss_hot, tt, CI run of a135731 |
+| Model peak-to-peak against the transistors | absolute error, same corner | 0.9 | 2.7 | 2.8 | % | at most 10 | model | model, ff_cold, fs, ss_cold, ss_hot, tt, CI run of a135731 |
 
 <!-- end generated: characteristics -->
 
@@ -185,7 +185,7 @@ The PSD of random BPSK data, against the 3.1 to 5.1 GHz band and the 1 GHz limit
 
 <!-- begin generated by benches/plot_datasheet.py: psd -->
 
-The PSD below comes from the model at ff_cold, fs, sf, ss_hot, tt (CI run of 648646c).
+The PSD below comes from the model at ff_cold, fs, ss_cold, ss_hot, tt (CI run of a135731).
 
 ![Random-data PSD](datasheet_psd.png)
 
@@ -193,7 +193,7 @@ The PSD below comes from the model at ff_cold, fs, sf, ss_hot, tt (CI run of 648
 
 ## Layout
 
-The three drawn blocks are placed by a klayout.db script from IHP's PCells, with common-centroid pairs. In the CI run of 648646c each is DRC clean, matches in LVS and ends SIGNOFF PASS in its own configuration (signoff/combiner.toml, signoff/cap_bank.toml and signoff/tunable_resistor.toml), which simulates its extracted netlist. The rows below are from the extracted core, and the areas are the signoff tool's.
+The three drawn blocks are placed by a klayout.db script from IHP's PCells, with common-centroid pairs. In the CI run of a135731 each is DRC clean and matches in LVS in its own configuration (signoff/combiner.toml, signoff/cap_bank.toml and signoff/tunable_resistor.toml), which simulates its extracted netlist. The bank and the resistor end SIGNOFF PASS. The combiner ends SIGNOFF OPEN, because its rows on the generator's own kicks miss at four of its five corners (see Not met). The rows below are from the extracted core, and the areas are the signoff tool's.
 
 <!-- begin generated by benches/plot_datasheet.py: blocks -->
 
@@ -218,20 +218,22 @@ The pictures come from `make pictures` on the GDS of `make layout`. The bias, im
 The following rows are not met, and each stands in signoff/pending with its reason.
 
 - Asymmetry under mismatch. Mean -3 sigma falls just outside -6 % (see the table). Almost all of the spread comes from the impulse generator's timing path (the ramp mirror's single small diode, the kick delay's starve diode and the width ramps), not from the combiner. Growing the two diodes did not narrow the spread over 10 samples, and the device behind the worst samples has not been found.
-- Capacitor code margin. ss_hot lands on code 0, the end of the bank, because the kick widths and spacing do not follow the tank and the corners spread the centre by most of what the whole bank can move it. Shorter kicks from a gated combiner, a new spacing and a re-centred tank are the next step and are not built.
-- Sum of data 1 and data 0. The common part of a steady pair lies 17.6 to 21.6 dB under the pulse against the project's own 20 dB, and misses at tt, ff_cold and fs. It lies in the first three half-cycles, whose lobes differ between the polarities, so the push and pull kicks still differ in shape.
-- Spectral lines (stretch row, gates nothing). The worst line stands 30.7 to 50.8 dB over the continuum at 8.4 to 10.1 GHz, around the second harmonic, and 3.6 to 4.3 dB in band (model).
+- Capacitor code margin. ss_hot and ss_cold land on code 0, the end of the bank, because the kick widths and spacing do not follow the tank and the corners spread the centre by most of what the whole bank can move it. A kick path that follows the tank has been planned and reviewed and is not built (doc/kick_path.md).
+- Band edge and narrow band at ss_cold. The lower -10 dB edge is 3.08 GHz against 3.1 GHz and the narrow band 1.305 GHz against 1.3 GHz, both binding rows of the specification, for the same reason. The polarity lag also misses there (-7.0 ps).
+- Sum of data 1 and data 0. The common part of a steady pair lies 12.8 to 21.6 dB under the pulse against the project's own 20 dB, and misses at tt, ff_cold, ss_cold and fs. It lies in the first three half-cycles, whose lobes differ between the polarities, so the push and pull kicks still differ in shape.
+- Combiner push against pull on the generator's own kicks, and vmid's settled shift. They part by -35.8 % and -56.7 mV at ss_hot and +19.1 % and +28.3 mV at ff_cold, against 3 % and 10 mV (combiner configuration). The sources copy bias diodes of other lengths (doc/failure_combiner_mirror_lengths.md).
+- Spectral lines (stretch row, gates nothing). The worst line stands 30.7 to 50.8 dB over the continuum (model). At four corners it lies at 8.4 to 10.1 GHz, around the second harmonic, with the in-band lines 3.6 to 4.3 dB over the continuum. At ss_cold it lies at 6.5 to 6.9 GHz, and the in-band lines stand 14.1 to 14.9 dB over it.
 
-Outside CI, the crossings of the supply, temperature and passive ranges (doc/crossings.md, run once on the circuit of 57615c5) miss further rows. At ss, 1.08 V and -40 C the lower band edge is 3.08 GHz and the narrow band 1.305 GHz, and the polarity lag misses there too. A stream also settles vmid over about a microsecond, longer than any bench runs, so the steady pulses of the benches see vmid only part of the way to its settled level.
+Outside CI, the crossings of the supply, temperature and passive ranges (doc/crossings.md) miss further rows. A stream also settles vmid over about a microsecond, longer than any bench runs, so the steady pulses of the benches see vmid only part of the way to its settled level.
 
 ## How the figures were made
 
-The characteristics, the energy, the mismatch spread, the model's rows, the block rows and the areas come from the CI run of 648646c, a whole `signoff run` of every configuration. The trim sweeps come from `make characterise` at commit 9d46f57, whose circuit is that of 648646c. The tables between the generated markers and the plots named datasheet_*.png are written by `make datasheet` (benches/plot_datasheet.py), which reads a run folder's spec/values.csv, the benches' printed figures and raw files, the sibling folders of the drawn blocks and doc/characterisation.csv. It checks the row values in values.csv against the bench logs and stops when they differ. For the figures here it ran as
+The characteristics, the energy, the mismatch spread, the model's rows, the block rows and the areas come from the CI run of a135731, a whole `signoff run` of every configuration. The trim sweeps come from `make characterise` at commit 9d46f57, whose circuit is that of a135731. The tables between the generated markers and the plots named datasheet_*.png are written by `make datasheet` (benches/plot_datasheet.py), which reads a run folder's spec/values.csv, the benches' printed figures and raw files, the sibling folders of the drawn blocks and doc/characterisation.csv. It checks the row values in values.csv against the bench logs and stops when they differ. For the figures here it ran as
 
-    make datasheet RUN=<build/signoff/hogpulse of that run> RUN_NAME="CI run of 648646c"
+    make datasheet RUN=<build/signoff/hogpulse of that run> RUN_NAME="CI run of a135731"
 
 <!-- begin generated by benches/plot_datasheet.py: source -->
 
-The generated tables and plots were last written from the CI run of 648646c, whose whole transmitter ran combiner, cap_bank and tunable_resistor from extraction, and from the sweep table whose header reads "Generated by benches/characterise.py (make characterise) from the pulse bench's sweep mode, code 11, single pulses, combiner, bank and resistor extracted, schematic elsewhere, at commit 9d46f57; edit that script, not this file."
+The generated tables and plots were last written from the CI run of a135731, whose whole transmitter ran combiner, cap_bank and tunable_resistor from extraction, and from the sweep table whose header reads "Generated by benches/characterise.py (make characterise) from the pulse bench's sweep mode, code 11, single pulses, combiner, bank and resistor extracted, schematic elsewhere, at commit 9d46f57; edit that script, not this file."
 
 <!-- end generated: source -->
