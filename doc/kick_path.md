@@ -56,11 +56,11 @@ A first cut of the sequenced core went into a scratch copy of the whole transmit
 | ss_hot | no pulse | | | | 2 |
 | ss_cold | no pulse | | | | 3 to 10 |
 
-At ss_hot and ss_cold the generator's kicks reached both wires, and the combiner's input inverters swallowed them, which is finding B2. The first cut also put the kick 0.45 ns later after the clock edge, because the packets need time to share before the ramps start. It therefore dropped one stage of the starved kick delay and would need a longer close delay in the on/off control to keep the window closing 3 ns after the kick. That is not done.
+At ss_hot and ss_cold the kicks already come out of the generator as runts. With the side drivers widened to 24u/12u, the push merge gate reached only 0.68 V of a 1.08 V supply at ss_hot and the wire only dipped to 0.64 V, although the former's start and end edges were 120 ps apart. The formers (nand3, 6u P and 9u N), the merge nand2, the side driver, the combiner's input inverter and the unit's nand2 each drive three to five times their own input, so at ss_hot no stage swings fully within 100 ps, and the combiner then swallows what is left (finding B2). The chain needs a taper of about three per stage from the formers to the switch gates. The first cut also put the kick 0.45 ns later after the clock edge, because the packets need time to share before the ramps start. It therefore dropped one stage of the starved kick delay and would need a longer close delay in the on/off control to keep the window closing 3 ns after the kick. That is not done.
 
 ## What is next
 
 1. A ramp current source with a cascode or a longer channel, so that the spacing holds within 5 ps over supply and the crossings (B4), sized for a spacing sigma of about 1 ps (B5), and the spacing held constant rather than switched with the code (B6).
-2. Combiner gating that passes a 90 ps kick at ss_hot and ss_cold (B2), with the pull side's extra inverter cancelled by construction (B1), for example by the transmission-gate delay tried above, made part of a splitter whose two branches are drawn alike.
+2. A kick chain from the formers to the switch gates tapered by about three per stage, so that a 90 ps kick passes at ss_hot and ss_cold (B2), with the pull side's extra inverter cancelled by construction (B1), for example by the transmission-gate delay tried above, made part of a splitter whose two branches are drawn alike.
 3. A longer close delay, and the energy recounted from the simulated core (B7).
 4. The combiner's sources and bias mirrors with one channel length per mirror, so that push and pull charge match over the corners by construction (doc/failure_combiner_mirror_lengths.md).
