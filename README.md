@@ -147,4 +147,5 @@ The planted faults are a master latch clocked on the slave's phase (tests/faults
 - doc/model.md: the real-number model, its fit and its figures
 - doc/tank.md: the capacitor bank and the tunable resistor
 - doc/mismatch_budget.md: the asymmetry spread by block
+- doc/kick_path.md: the planned kick path that follows the tank, the runs that chose it, its review and its first cut, none of it built yet
 - doc/failure_*.md: design failures met on the way, with cause and fix
