@@ -98,7 +98,7 @@ The drawn blocks (signoff/cap_bank.toml, signoff/tunable_resistor.toml and signo
 - The kick path does not follow the tank. Its widths and spacing come from gate delays, so at ss_hot and ss_cold the kicks set the pulse centre and the capacitor code lands on the end of the bank (code 0). At ss_cold the pulse centre is 3.88 GHz even at code 0, and two binding rows miss there: the lower -10 dB edge (3.08 GHz) and the narrow band (1.305 GHz). The polarity lag misses there too (-7.0 ps). A kick path whose spacing and widths come from charge packets on four equal ramps was planned, reviewed (doc/design_review.rst, B1 to B7) and tried in scratch copies (doc/kick_path.md). Its first cut makes no pulse at ss_hot and ss_cold, because the planned combiner gating does not pass its shorter kicks there, so it is not in the product.
 - Push and pull charge part over the corners, by -35.8 % at ss_hot and +19.1 % at ff_cold on the generator's own kicks, and the net charge would move vmid by up to 57 mV in a settled stream. The combiner's sources copy bias diodes of other channel lengths (doc/failure_combiner_mirror_lengths.md). A scratch copy with one length per mirror cut the spread but missed the locked 30-sample row when drawn, and is not taken. The combiner's redraw for the review's L2 (taps, dummies, equal wiring, an asserted order) is not done.
 - The sum of a steady data-1 and data-0 pulse lies 12.8 to 21.6 dB under the pulse against our own 20 dB, and misses at tt, ff_cold, ss_cold and fs. The common part lies in the first three half-cycles, whose lobes differ by up to 12 ps and 29 mV between the polarities, so the push and pull kicks still differ in shape.
-- The crossings (doc/crossings.md, run once outside CI, on the circuit of commit 57615c5) have not been run again since ss_cold became a signed-off corner and sf a crossing. In that run ss at 1.08 V and -40 C gave the same misses as the ss_cold corner now shows in CI, the polarity sum missed at three of the four crossings, and the combiner's kick charge row missed at all four because its mean parts from zero over the corners. The transmitter still sent all six burst bits right at every crossing.
+- At the crossings of the specification's ranges (doc/crossings.md, run once outside CI at commit db73d09 on the present circuit, with sf among the whole transmitter's crossings) the polarity sum misses at ff_hot (17.0 dB) and ff_cold_wcs (15.6 dB), and the combiner's locked kick-charge row misses at all four of its crossings (-75 to +23 %), because its mean parts from zero over the corners. sf meets every row. The transmitter sends all six burst bits right at every crossing. These misses stand in signoff/pending under crossings.
 - A stream settles vmid over about a microsecond, longer than any bench runs, so the steady pulses of the benches see vmid part of the way to its settled level.
 - The stretch row on spectral lines is missed at every corner. At four corners the worst line lies at 8.4 to 10.1 GHz, around the pulse's second harmonic, which the output buffer makes alike for both polarities, so it adds to the common part, and in band the lines stand 3.6 to 4.3 dB over the continuum. At ss_cold, whose polarity sum is only 12.8 dB, the worst line is at 6.5 to 6.9 GHz and the in-band lines stand 14.1 to 14.9 dB over the continuum (CI run of a135731). The model fits the part common to both polarities only within 20 to 30 % rms, so its in-band lines are good to a few dB (doc/model.md).
 

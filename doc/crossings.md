@@ -1,12 +1,13 @@
 # Corner crossings
 
-The signed-off corners put every slow factor together (ss_hot: ss transistors, 1.08 V, 85 C, slow passives) and every fast one together (ff_cold: ff, 1.32 V, -40 C, fast passives). The specification's supply range of 1.08 to 1.32 V and temperature range of -40 to 85 C also allow corners in between, where the factors pull against each other. We ran the whole transmitter's pulse and burst benches and each block's own shortest bench once at four such crossings, outside CI, with `make crossings`. Every figure below comes from the run that ended at commit d3a7629, whose circuits are those of 57615c5 (long bias mirrors, window closing about 3 ns after the kick, the whole transmitter on the extracted combiner). The header of doc/crossings.csv says "with uncommitted changes" because the run itself rewrites benches/trims_crossings.csv.
+The signed-off corners put every slow factor together (ss_hot: ss transistors, 1.08 V, 85 C, slow passives) and every fast one together (ff_cold: ff, 1.32 V, -40 C, fast passives). The specification's supply range of 1.08 to 1.32 V and temperature range of -40 to 85 C also allow corners in between, where the factors pull against each other. We ran the whole transmitter's pulse and burst benches and each block's own shortest bench once at four such crossings per configuration, outside CI, with `make crossings`. Every figure below comes from the run at commit db73d09, whose circuits are those of 57615c5 (long bias mirrors, window closing about 3 ns after the kick, the whole transmitter on the extracted combiner). The header of doc/crossings.csv says "with uncommitted changes" because the run itself rewrites benches/trims_crossings.csv.
 
 ## Corners
 
 | Corner | Process | Supply (V) | Temperature (C) | res, cap, hbt | Differs from |
 |---|---|---|---|---|---|
-| ss_cold | ss | 1.08 | -40 | wcs | ss_hot in temperature |
+| sf | sf | 1.20 | 27 | typical | tt in its skew (whole transmitter only) |
+| ss_cold | ss | 1.08 | -40 | wcs | ss_hot in temperature (blocks only) |
 | ff_hot | ff | 1.08 | 85 | bcs | ff_cold in supply and temperature |
 | ss_hot_bcs | ss | 1.08 | 85 | bcs | ss_hot in its passives |
 | ff_cold_wcs | ff | 1.32 | -40 | wcs | ff_cold in its passives |
@@ -15,7 +16,7 @@ The two supply and temperature crossings keep the passives of their process's si
 
 ## Since the corners changed
 
-The whole transmitter now signs off ss_cold in place of sf, and the combiner signs off sf and fs as well. So the crossings are split by configuration. signoff/crossings/corners.toml holds the three crossings common to every configuration (ff_hot, ss_hot_bcs and ff_cold_wcs). The whole transmitter's crossing configuration adds sf (signoff/crossings/sf.toml), and the three block configurations add ss_cold (signoff/crossings/ss_cold.toml). The crossings have not been run again since that change, so every figure below is from the earlier run, in which ss_cold was a crossing of every configuration and sf a corner of the whole transmitter. The ss_cold figures of the whole transmitter now come from its own corner in CI, and its misses are in signoff/pending.
+The whole transmitter now signs off ss_cold in place of sf, and the combiner signs off sf and fs as well. So the crossings are split by configuration. signoff/crossings/corners.toml holds the three crossings common to every configuration (ff_hot, ss_hot_bcs and ff_cold_wcs). The whole transmitter's crossing configuration adds sf (signoff/crossings/sf.toml), and the three block configurations add ss_cold (signoff/crossings/ss_cold.toml). The whole transmitter's figures at ss_cold now come from its own corner in CI, and its misses are in signoff/pending.
 
 ## Running the crossings
 
@@ -35,7 +36,7 @@ These are `signoff sim` runs, which signoff itself marks as not a sign-off. They
 
 | Corner | Capacitor code | Width (V) | Pulse centre (GHz) |
 |---|---|---|---|
-| ss_cold | 0 | 0.608 | 3.877 |
+| sf | 3 | 0.750 | 4.107 |
 | ff_hot | 10 | 0.844 | 4.104 |
 | ss_hot_bcs | 2 | 0.844 | 4.106 |
 | ff_cold_wcs | 2 | 0.536 | 4.103 |
@@ -46,34 +47,32 @@ The centres are those of the search's single pulses at the chosen capacitor code
 
 The pulse and burst figures come from the schematic with the extracted combiner, cap_bank and tunable_resistor. The blocks' own figures are from their extracted netlists. The limits are the specification's and our own rows of the signed-off configurations, unchanged. The combiner's figure is the worst end of mean plus or minus 3 sigma over 30 fixed-seed samples.
 
-| Bench | Row | Limit | Unit | ss_cold | ff_hot | ss_hot_bcs | ff_cold_wcs |
-|---|---|---|---|---|---|---|---|
-| pulse | band_low | at least 3.1 | GHz | 3.079 missed | 3.307 met | 3.280 met | 3.219 met |
-| pulse | band_high | at most 5.1 | GHz | 4.723 met | 4.881 met | 4.904 met | 4.899 met |
-| pulse | bw_wide | at least 1.4 | GHz | 1.521 met | 1.456 met | 1.493 met | 1.528 met |
-| pulse | bw_narrow | at most 1.3 | GHz | 1.305 missed | 1.141 met | 1.239 met | 1.227 met |
-| pulse | vpp_top | at least 250 | mV | 303.3 met | 327.6 met | 327.5 met | 551.5 met |
-| pulse | asym_corners | stretch, no limit | % | +3.09 | -5.45 | +3.22 | -1.07 |
-| pulse | trim_table | at most 0 | | 0 met | 0 met | 0 met | 0 met |
-| pulse | first_pulse_delay | -3 to 3 | ps | -0.41 met | -0.04 met | -0.28 met | +0.03 met |
-| pulse | first_pulse_vpp | -1 to 1 | % | -0.34 met | +0.87 met | +0.79 met | -0.38 met |
-| pulse | polarity_lag | -5 to 5 | ps | -7.05 missed | -2.98 met | -1.08 met | +1.78 met |
-| pulse | polarity_sum | at least 20 | dB | 12.75 missed | 17.01 missed | 22.36 met | 15.59 missed |
-| pulse | cap_code_margin | 1 to 14 | | 0 missed | 10 met | 2 met | 2 met |
-| burst | function | at least 6 | bits | 6 met | 6 met | 6 met | 6 met |
-| kicks | push_pull_match | -3 to 3 | % | -68.0 missed | -9.3 missed | -75.3 missed | +23.0 missed |
-| resistor | width_range | at least 20 | | 392 met | 145 met | 139 met | 501 met |
-| bank | trim_range | at least 12 | % | 15.61 met | 13.74 met | 13.41 met | 15.89 met |
+| Bench | Row | Limit | Unit | sf | ss_cold | ff_hot | ss_hot_bcs | ff_cold_wcs |
+|---|---|---|---|---|---|---|---|---|
+| pulse | band_low | at least 3.1 | GHz | 3.270 met | signed off | 3.307 met | 3.280 met | 3.219 met |
+| pulse | band_high | at most 5.1 | GHz | 4.914 met | signed off | 4.881 met | 4.904 met | 4.899 met |
+| pulse | bw_wide | at least 1.4 | GHz | 1.504 met | signed off | 1.456 met | 1.493 met | 1.528 met |
+| pulse | bw_narrow | at most 1.3 | GHz | 1.205 met | signed off | 1.141 met | 1.239 met | 1.227 met |
+| pulse | vpp_top | at least 250 | mV | 438.9 met | signed off | 327.6 met | 327.5 met | 551.5 met |
+| pulse | asym_corners | stretch, no limit | % | -1.23 | signed off | -5.45 | +3.22 | -1.07 |
+| pulse | trim_table | at most 0 | | 0 met | signed off | 0 met | 0 met | 0 met |
+| pulse | first_pulse_delay | -3 to 3 | ps | -0.08 met | signed off | -0.04 met | -0.28 met | +0.03 met |
+| pulse | first_pulse_vpp | -1 to 1 | % | +0.08 met | signed off | +0.87 met | +0.79 met | -0.38 met |
+| pulse | polarity_lag | -5 to 5 | ps | +0.50 met | signed off | -2.98 met | -1.08 met | +1.78 met |
+| pulse | polarity_sum | at least 20 | dB | 20.35 met | signed off | 17.01 missed | 22.36 met | 15.59 missed |
+| pulse | cap_code_margin | 1 to 14 | | 3 met | signed off | 10 met | 2 met | 2 met |
+| burst | function | at least 6 | bits | 6 met | signed off | 6 met | 6 met | 6 met |
+| kicks | push_pull_match | -3 to 3 | % | signed off | -68.0 missed | -9.3 missed | -75.3 missed | +23.0 missed |
+| resistor | width_range | at least 20 | | signed off | 392 met | 145 met | 139 met | 501 met |
+| bank | trim_range | at least 12 | % | signed off | 15.61 met | 13.74 met | 13.41 met | 15.89 met |
 
 The transmitter keeps working at every crossing. All six burst bits are right everywhere. The bank and the resistor hold their rows everywhere, and the bank's range comes closest at ss_hot_bcs (13.4 % against 12 %).
 
 ## Misses
 
-The following rows are missed at a crossing. No circuit was changed for them.
+The following rows are missed at a crossing. No circuit was changed for them. sf, which was a signed-off corner of the whole transmitter before, meets every row there.
 
-- At ss_cold the pulse centre is 3.88 GHz even at capacitor code 0, the top of the bank, so the search stops there (cap_code_margin). The lower -10 dB edge of the wide pulse falls to 3.08 GHz against the specification's 3.1 GHz, and the narrow band is 1.305 GHz against 1.3 GHz (worst at amplitude code 01). Both are binding rows of the specification. The kicks come later and further apart than at ss_hot. In an earlier run's burst reference the second kick followed the first by 114 ps (data 1) and 203 ps (data 0) at ss_cold, against 86 ps and 171 ps at ss_hot (50 % crossings of kick_down and kick_up_b). This is the kick spacing problem of doc/failure_kick_spacing.md, and it is worse at ss_cold than at ss_hot. We expect the rise of the gates' thresholds in the cold to be the cause, but it has not been traced further.
-- The polarity lag misses at ss_cold (-7.05 ps) against 5 ps.
-- The sum of a steady data-1 and data-0 pulse misses at three crossings, from 12.8 dB at ss_cold to 17.0 dB at ff_hot, against 20 dB, and is met at ss_hot_bcs (22.4 dB). It already misses at three of the signed-off corners and stands in signoff/pending.
+- The sum of a steady data-1 and data-0 pulse misses at two crossings, 17.0 dB at ff_hot and 15.6 dB at ff_cold_wcs, against 20 dB, and is met at sf (20.4 dB) and ss_hot_bcs (22.4 dB). It already misses at four of the signed-off corners and stands in signoff/pending.
 - The combiner's push and pull kick charges miss their 3 % row at every crossing, although the row is met at tt. The row's figure is the mean plus or minus 3 sigma, and the mean parts from zero over the corners because the PMOS unit sources run in triode and the two gate chains stretch the kicks differently (doc/failure_combiner_push_pull_spread.md). At the ss crossings the push kick carries far less charge than the pull kick.
 - The process-corner asymmetry, a stretch row that is reported and not bound, reaches +3.2 % at ss_hot_bcs and -5.4 % at ff_hot, against -1.4 to +1.5 % at the signed-off corners.
 
@@ -81,4 +80,4 @@ The earlier run of this target, on the circuit before the fitted bias mirrors an
 
 ## Run time
 
-Measured on the shared 8-core machine while a whole CI run was running, with at most 3 cores for this target. The trim search took 11.8 minutes of wall time and the benches after it 9.1 minutes, 20.9 minutes in all, or about 60 core-minutes.
+Measured on the 8-core machine with at most 3 cores for this target, while other simulations used some of the rest. The trim search took 12.3 minutes of wall time and the benches after it 12.7 minutes, 25 minutes in all.
