@@ -12,13 +12,13 @@ sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from hogpulse import measure, read_raw, stimulus  # noqa: E402
 
 PULSE_LENGTH = 9e-9
-KICK_PAIR = {"prefix": "kick_pair", "node": "v(tank)", "edges": (2e-9, 12e-9), "length": 8e-9, "figure": "tank_asym"}
 
 
 def main():
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     if sys.argv[1:] == ["kick_pair"]:
-        prefix, node, (up_edge, down_edge), length, name = KICK_PAIR.values()
+        prefix, node, length, name = "kick_pair", "v(tank)", 8e-9, "tank_asym"
+        up_edge, down_edge = 2e-9, 12e-9
     elif not sys.argv[1:]:
         prefix, node, length, name = "mismatch", "v(rfout)", PULSE_LENGTH, "asym"
         up_edge, down_edge = [stimulus.pattern_edges("stream")[slot] for slot in stimulus.STEADY_SLOTS]

@@ -163,9 +163,9 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - The first edge waits its own time, and the sampling loop stops with an error after 20 million samples (doc/failure_model_testbench_delay.md).
      - model bench, every corner; pytest ``test_model``
    * - K1
-     - The nominal asymmetry (-1.4 % at tt, +1.5 % at ss_hot) comes from the kick path. Push is formed by a NOR2 with series PMOS and pull by a NAND2, and the kicks differ by 6 to 10 ps in width at tt. Equal bench kicks into the combiner and tank still give -4.9 % at tt and -7.7 % at ss_cold on the tank (kick-pair bench).
+     - The nominal asymmetry (-1.4 % at tt, +1.5 % at ss_hot) comes from the kick path. Push is formed by a NOR2 with series PMOS and pull by a NAND2, and the kicks differ by 5 to 11 ps in width at tt (figures of the review of the drawn core). Equal bench kicks into the combiner and tank still give -4.9 % at tt and -7.7 % at ss_cold on the tank (kick-pair bench).
      - blocking
-     - Not built. The planned gating (one input inverter per side and a nand2 per unit and side) was tried in a scratch copy, where the pull side's extra inverter held it 22 ps behind push until an always-on transmission gate per unit held push back (doc/kick_path.md). It does not pass kicks at ss_hot and ss_cold yet (B2).
+     - Not built. The planned gating (one input inverter per side and a nand2 per unit and side) was tried in a scratch copy, where the pull side's extra inverter held the pull switch gate about 27 ps behind push at tt (22 ps in the review's own deck) until an always-on transmission gate per unit held push back (doc/kick_path.md). It does not pass kicks at ss_hot and ss_cold yet (B2).
      - kick-pair bench ``tank_asym_pct`` (reported) at every corner; asym row (pending)
    * - K2
      - The combiner's locked push-pull row ran its 30 samples at tt only. On the generator's own kicks push gives 0.198 pC against 0.284 pC for pull at ss_hot (-35.8 %), +19.1 % at ff_cold, +6.8 % at sf and -6.3 % at fs, and the net charge would move vmid by -56.7 mV at ss_hot and +28.3 mV at ff_cold once a stream settles.
