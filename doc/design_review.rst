@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed twice before design work, by hand calculation on the specification and the plan alone, with nothing simulated. The first review found R1 to R9, and the plan was fixed for each of them before the first circuit. The second review found C1 to C3, which were taken into the first circuit. The first circuit was then reviewed as netlists and waveforms, which found F1 to F7. F8 to F12 were found while mending them. The real-number model's plan was changed to fit the model to the whole transmitter's steady pulses at each corner instead of assembling it from block runs, because the common part that carries the lines is a small difference between two whole-circuit pulses that no sum of block figures reproduces. That changed plan was reviewed before the model was built, on the transistor results of the CI run of 2ab7e9b with scripts of the review's own, which found M1 to M5. The review of the drawn core and the model found K1 to K4, L2 and X1, and the review of the planned kick path A1 to A5. The kick path's own plan (doc/kick_path.md) was then reviewed again, with simulations of the review's own on the scratch timing core and the new combiner gating, which found B1 to B7. That plan is not built, so most of those rows name what is planned and the pending row that holds the miss. The table gives each failing case, its severity, the fix, and the run or test that now covers it. Runs named for R1 to C3 are on the schematic; F1 to F12 and M1 to M5 name their own runs.
+The plan was reviewed twice before design work, by hand calculation on the specification and the plan alone, with nothing simulated. The first review found R1 to R9, and the plan was fixed for each of them before the first circuit. The second review found C1 to C3, which were taken into the first circuit. The first circuit was then reviewed as netlists and waveforms, which found F1 to F7. F8 to F12 were found while mending them. The real-number model's plan was changed to fit the model to the whole transmitter's steady pulses at each corner instead of assembling it from block runs, because the common part that carries the lines is a small difference between two whole-circuit pulses that no sum of block figures reproduces. That changed plan was reviewed before the model was built, on the transistor results of the CI run of 2ab7e9b with scripts of the review's own, which found M1 to M5. The review of the drawn core and the model found K1 to K4, L2 and X1, and the review of the planned kick path A1 to A5. The kick path's own plan (doc/kick_path.md) was then reviewed again, with simulations of the review's own on the scratch timing core and the new combiner gating, which found B1 to B7. Its first cut showed that a kick carried as a pulse is lost at the slow corners, so a second plan sends the kicks' edges to the combiner units instead. That plan was reviewed before it was built, with simulations of the review's own on its first scratch cut, which found E1 to E8. Neither plan is built, so most of those rows name what is planned and the pending row that holds the miss. The table gives each failing case, its severity, the fix, and the run or test that now covers it. Runs named for R1 to C3 are on the schematic; F1 to F12 and M1 to M5 name their own runs.
 
 .. list-table::
    :header-rows: 1
@@ -247,3 +247,43 @@ The plan was reviewed twice before design work, by hand calculation on the speci
      - serious
      - The energy is to be recounted from the simulated core, with the time set by current rather than capacitance.
      - energy row
+   * - E1
+     - The second plan's first cut, ss_cold and ss_hot, code 11, data 0: the first (push) kick never reached mid-supply at its switch gate (4.3 fC against 15.3 fC as the second kick). The data select, from the slave latch's unit inverter, carried sixteen steering gates and moved by 0.1 V as edges passed.
+     - blocking
+     - The select is buffered for the steering gates. The later cut made kicks of both data at every locked corner.
+     - Not in the product; pending row ``kick_path``
+   * - E2
+     - The same cut, ss_hot and ss_cold: the switch gates swung only to 0.35 to 0.56 V (push) and 0.71 to 0.95 V (pull), for 116 to 161 mVpp at code 11 against the product's 288 to 325 mV in the same deck.
+     - blocking
+     - Each push nand3 drives its switch gate itself, without the transmission gate. The later cut gave 339 mV at ss_hot and 359 mV at ss_cold (pulse bench, schematic, scratch trims).
+     - Not in the product; pending row ``kick_path``
+   * - E3
+     - fs and sf: push and pull widths parted by +8.2 to +10.0 ps and -7.1 ps at the switch gates, because only the pull pulse passes an inverter after the nand3.
+     - serious
+     - Open. The later cut still parts them by -8.9 ps at ff_cold and -5.2 ps at fs.
+     - Pending row ``kick_path``; the pulse bench's kick rows are planned with the kick path
+   * - E4
+     - At every locked corner the spacing missed half the tank's period by more than 5 ps (104.0 ps at ff_cold to about 132 ps at ss_cold), because it is vdd C / I with I from iref. At tt alone, MIM wcs and bcs move it by +11.7 and -11.6 ps, and 1.08 and 1.32 V by -8.0 and +7.2 ps.
+     - blocking
+     - The ramp sources are cascoded, so their current no longer follows the ramp voltage. The locked corners pair a low supply with wcs MIM and a high supply with bcs, so vdd C holds there. The later cut's spacing error was -4.3 ps at ff_cold and +7.5 ps at fs against the half period measured after the kicks. The crossings and a spacing trim are open.
+     - Pending row ``kick_path``
+   * - E5
+     - Ten mismatch seeds at tt: spacing sigma 8.3 ps, widths 7.1 and 5.8 ps, push minus pull width 10 to 12 ps. Most of it is the sense inverters' threshold (sigma 4.2 ps with their mismatch off).
+     - serious
+     - Open. Sense devices sized for about 1 mV of threshold sigma and a 30-seed spacing row are planned.
+     - Pending row ``kick_path``
+   * - E6
+     - The first pulse after 200 ns of idle came 2.3 to 3.4 ps late and 0.7 to 11.5 % larger, because the ramp reference line kept part of each pulse's gate charge.
+     - serious
+     - The ramps stop once the last one has crossed, so the sources' gate charge returns when the compensating capacitor's does. The later cut gave -1.1 to -0.2 ps and -0.9 to +0.9 % at the five locked corners (pulse bench, schematic).
+     - Not in the product; pulse bench rows ``first_pulse_delay`` and ``first_pulse_vpp`` once it is
+   * - E7
+     - The window closed 2.15 to 2.79 ns after the kick, because the kicks now reach the switches about 0.9 ns after fire.
+     - serious
+     - The close delay's three stages carry 31 fF of MIM each at 20 uA, which closes the window 3.05 to 3.68 ns after the kick (scratch edge bench, tt, ss_hot, ff_cold).
+     - Not in the product; the kick path's close delay
+   * - E8
+     - The cut's kick path cost about 4 pJ more per pulse at tt, against about 1 pJ of room.
+     - serious
+     - The ramps and drivers were halved. The later cut's bias, generator, on/off control and combiner took 8.54 pJ per pulse against 6.10 pJ for the product's in the same bench, still 2.4 pJ over. Open.
+     - Pending row ``kick_path``

@@ -95,7 +95,7 @@ The drawn blocks (signoff/cap_bank.toml, signoff/tunable_resistor.toml and signo
 ## Known gaps
 
 - The asymmetry row is not met, if only just (-6.4 % at the lower end). The per-block budget (doc/mismatch_budget.md) puts almost all of the spread in the impulse generator's timing path (the ramp mirror's single small diode, the kick delay's starve diode and the width ramps), not in the combiner. Growing the two diodes did not narrow the spread over 10 samples, and the device behind the worst samples has not been found.
-- The kick path does not follow the tank. Its widths and spacing come from gate delays, so at ss_hot and ss_cold the kicks set the pulse centre and the capacitor code lands on the end of the bank (code 0). At ss_cold the pulse centre is 3.88 GHz even at code 0, and two binding rows miss there: the lower -10 dB edge (3.08 GHz) and the narrow band (1.305 GHz). The polarity lag misses there too (-7.0 ps). A kick path whose spacing and widths come from charge packets on four equal ramps was planned, reviewed (doc/design_review.rst, B1 to B7) and tried in scratch copies (doc/kick_path.md). Its first cut makes no pulse at ss_hot and ss_cold, because the planned combiner gating does not pass its shorter kicks there, so it is not in the product.
+- The kick path does not follow the tank. Its widths and spacing come from gate delays, so at ss_hot and ss_cold the kicks set the pulse centre and the capacitor code lands on the end of the bank (code 0). At ss_cold the pulse centre is 3.88 GHz even at code 0, and two binding rows miss there: the lower -10 dB edge (3.08 GHz) and the narrow band (1.305 GHz). The polarity lag misses there too (-7.0 ps). A kick path whose spacing and widths come from charge packets on four equal ramps was planned, reviewed (doc/design_review.rst, B1 to B7) and tried in scratch copies (doc/kick_path.md). Its first cut made no pulse at ss_hot and ss_cold, because a kick of about 100 ps is shorter than one gate delay of this kit there and cannot pass a chain of gates (doc/failure_kick_pulse_chain.md). A second plan sends the kicks' start and end edges to the combiner units, which form each kick next to its switch. It was reviewed (E1 to E8) and its scratch cuts make pulses at every locked corner, but their kick widths still follow gate delays and they cost about 2.4 pJ more per pulse, so it is not in the product either.
 - Push and pull charge part over the corners, by -35.8 % at ss_hot and +19.1 % at ff_cold on the generator's own kicks, and the net charge would move vmid by up to 57 mV in a settled stream. The combiner's sources copy bias diodes of other channel lengths (doc/failure_combiner_mirror_lengths.md). A scratch copy with one length per mirror cut the spread but missed the locked 30-sample row when drawn, and is not taken. The combiner's redraw for the review's L2 (taps, dummies, equal wiring, an asserted order) is not done.
 - The sum of a steady data-1 and data-0 pulse lies 12.8 to 21.6 dB under the pulse against our own 20 dB, and misses at tt, ff_cold, ss_cold and fs. The common part lies in the first three half-cycles, whose lobes differ by up to 12 ps and 29 mV between the polarities, so the push and pull kicks still differ in shape.
 - At the crossings of the specification's ranges (doc/crossings.md, run once outside CI at commit db73d09 on the present circuit, with sf among the whole transmitter's crossings) the polarity sum misses at ff_hot (17.0 dB) and ff_cold_wcs (15.6 dB), and the combiner's locked kick-charge row misses at all four of its crossings (-75 to +23 %), because its mean parts from zero over the corners. sf meets every row. The transmitter sends all six burst bits right at every crossing. These misses stand in signoff/pending under crossings.
@@ -147,5 +147,5 @@ The planted faults are a master latch clocked on the slave's phase (tests/faults
 - doc/model.md: the real-number model, its fit and its figures
 - doc/tank.md: the capacitor bank and the tunable resistor
 - doc/mismatch_budget.md: the asymmetry spread by block
-- doc/kick_path.md: the planned kick path that follows the tank, the runs that chose it, its review and its first cut, none of it built yet
+- doc/kick_path.md: the planned kick path that follows the tank, the runs that chose it, its two reviews and its scratch cuts, none of it built yet
 - doc/failure_*.md: design failures met on the way, with cause and fix
