@@ -34,6 +34,10 @@ STEADY = {
 }
 FIRST_UP = HISTORY[6]
 
+# unit 3's switch gates, push (PMOS, low during the kick) and pull (NMOS, high); unit 3 runs at codes 10 and 11,
+# and its gate nets keep their names in the extracted combiner
+GATES = ("v(xdut.xcomb.up_b3)", "v(xdut.xcomb.down3)")
+
 
 class Bench:
     def __init__(self, folder):
@@ -42,7 +46,7 @@ class Bench:
         self.header = pathlib.Path(os.environ["SIGNOFF_HEADER"]).read_text()
         self.cells = pathlib.Path(os.environ["SIGNOFF_NETLIST"]).read_text()
 
-    def deck(self, name, amp, cap, width, pattern):
+    def deck(self, name, amp, cap, width, pattern, probes=()):
         edges = stimulus.pattern_edges(pattern)
         stop = edges[-1] + stimulus.SLOT
         clock = f".param clk_count={len(edges) - 1} lone_edge={edges[-1] * 1e9:.4f}n" if pattern == "history" else ""
@@ -59,7 +63,7 @@ class Bench:
             f"rlink data_{pattern} data_src 1m",
             ".control",
             "set num_threads=1",
-            "save v(rfout)",
+            " ".join(["save v(rfout)", *probes]),
             f"tran 2p {stop * 1e9:.3f}n 0 {MAX_STEP}",
             f"write {name}.raw",
             ".endc",
@@ -67,9 +71,9 @@ class Bench:
             "",
         ])
 
-    def simulate(self, name, amp, cap, width, pattern="history"):
+    def simulate(self, name, amp, cap, width, pattern="history", probes=()):
         deck = self.folder / f"{name}.sp"
-        deck.write_text(self.deck(name, amp, cap, width, pattern))
+        deck.write_text(self.deck(name, amp, cap, width, pattern, probes))
         raw = self.folder / f"{name}.raw"
         if raw.exists():
             raw.unlink()
@@ -80,6 +84,8 @@ class Bench:
         if result.returncode != 0 or not raw.exists():
             raise RuntimeError(f"ngspice failed on {deck} (exit {result.returncode}), see {log}")
         data = read_raw(raw)
+        if probes:
+            return data.get("time"), data.get("v(rfout)"), {probe: data.get(probe) for probe in probes}
         return data.get("time"), data.get("v(rfout)")
 
 
@@ -91,6 +97,50 @@ def pulse_figures(t, v, edge):
         "bw": high - low,
         "centre": (low + high) / 2,
         "vpp": measure.peak_to_peak(t, v, edge, edge + PULSE_LENGTH),
+    }
+
+
+def crossings(t, v, level, start, stop):
+    """Times where v crosses level between start and stop, with the direction (+1 rising)."""
+    inside = (t >= start) & (t <= stop)
+    below = v < level
+    index = np.nonzero(inside[:-1] & inside[1:] & (below[:-1] != below[1:]))[0]
+    times = t[index] + (level - v[index]) * (t[index + 1] - t[index]) / (v[index + 1] - v[index])
+    return list(zip(times, np.sign(v[index + 1] - v[index])))
+
+
+def kick_figures(t, v, gates, vdd, edges):
+    """Kick widths, spacing and skew at unit 3's switch gates, and the tank's half period after the kicks.
+
+    Each kick is the span between the mid-supply crossings of its switch gate. The spacing is the mean of
+    the data-1 and data-0 pulses' kick-centre distances, so push-pull skew cancels in it, and the skew is
+    half their difference (positive when push is late). The half period comes from rfout's zero crossings
+    1 to 2.5 ns after the first kick, where the tank rings on its own."""
+    spacings, widths = [], {"push": [], "pull": []}
+    for edge, sign in zip(edges, (1, -1)):
+        push = crossings(t, gates["push"], vdd / 2, edge, edge + 5e-9)[:2]
+        pull = crossings(t, gates["pull"], vdd / 2, edge, edge + 5e-9)[:2]
+        if len(push) < 2 or len(pull) < 2 or push[0][1] > 0 or pull[0][1] < 0:
+            raise RuntimeError(f"no whole push and pull kick at the switch gates after {edge * 1e9:.1f} ns")
+        widths["push"].append(push[1][0] - push[0][0])
+        widths["pull"].append(pull[1][0] - pull[0][0])
+        spacings.append(sign * ((push[0][0] + push[1][0]) - (pull[0][0] + pull[1][0])) / 2)
+        first = min(push[0][0], pull[0][0])
+    spacing = sum(spacings) / 2
+    zeros = [time for time, _ in crossings(t, v, 0.0, first + 1e-9, first + 2.5e-9)]
+    if len(zeros) < 4:
+        raise RuntimeError("too few zero crossings at rfout to measure the tank's period")
+    half = (zeros[-1] - zeros[0]) / (len(zeros) - 1)
+    push_width, pull_width = (max(widths[side]) for side in ("push", "pull"))
+    return {
+        "kick_spacing_ps": spacing * 1e12,
+        "half_period_ps": half * 1e12,
+        "spacing_error_ps": (spacing - half) * 1e12,
+        "skew_ps": (spacings[0] - spacings[1]) / 2 * 1e12,
+        "push_width_ps": push_width * 1e12,
+        "pull_width_ps": pull_width * 1e12,
+        "width_match_ps": (push_width - pull_width) * 1e12,
+        "width_margin_ps": (spacing - max(push_width, pull_width)) * 1e12,
     }
 
 
@@ -236,7 +286,12 @@ def main():
     for name, amp in CODES.items():
         pattern = "history" if name == "11" else "stream"
         steady_up, steady_down = STEADY[pattern]
-        t, v = bench.simulate(f"wide{name}", amp, table_cap, table_width, pattern)
+        if pattern == "history":
+            t, v, gates = bench.simulate(f"wide{name}", amp, table_cap, table_width, pattern, GATES)
+            figures.update(kick_figures(t, v, {side: gates[probe] for side, probe in zip(("push", "pull"), GATES)},
+                                        vdd, (steady_up, steady_down)))
+        else:
+            t, v = bench.simulate(f"wide{name}", amp, table_cap, table_width, pattern)
         up, down = pulse_figures(t, v, steady_up), pulse_figures(t, v, steady_down)
         wide[name] = (up, down)
         figures[f"vpp_{name}_mv"] = (up["vpp"] + down["vpp"]) / 2 * 1e3

@@ -87,4 +87,3 @@ On a scratch bench of bias, generator, on/off control and combiner with the tank
 2. Hold the spacing against the half period at the crossings (E4) and size the sense inverters for about 1 ps of spacing sigma (E5).
 3. Cut about 2.4 pJ per pulse from the core, the drivers and the combiner's gating (E8).
 4. Draw the combiner with the new gating and the matched sources, with the layout script's assertions of the mirrored order and the dummies.
-5. Add the pulse bench's rows on spacing, widths and width margin once the kick path is in the product.
