@@ -35,7 +35,7 @@ The tank coil (2.0 nH), the choke (3.4 nH) and the shunt coil at rfout (2.6 nH),
 
 ## Results
 
-The figures below come from the whole CI run of commit a135731 (`.ci/run` on a clean clone with an empty HOME on an 8-core machine): 19.9 minutes of wall time and 128 core-minutes (user and system time). A scratch simulation of another worker shared the machine for the first ten minutes of that run. The last whole run, of 61686e0 (whose changes after a135731 are in documents, the datasheet script and the crossings' results), ran on the otherwise idle machine in 22.0 minutes and 144 core-minutes, just within the 150 core-minutes that a 2-core machine allows in CI's 120 minutes, and gave exactly the same row figures. The circuits are those of the earlier CI runs of 57615c5 and 648646c, and the figures of the four corners that those runs share with this one agree with them within one unit of the last digit given. They are read from the a135731 run's bench logs and build/signoff/hogpulse/spec/table.md. The whole transmitter runs the extracted netlists of the combiner, cap_bank and tunable_resistor (capacitance only, parallel fingers merged into one device by `make extracted`) and the schematics of the bias, impulse generator, on/off control and output buffer, with estimated wires between the blocks. So every transistor figure is from the schematic with an extracted combiner, bank and resistor, and the rows marked model come from the real-number model fitted to those transistors at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), ss_cold (1.08 V, -40 C, passives wcs) and fs (1.2 V, 27 C). ss_cold took the place of sf, which now runs with the crossings. Rows that are not met are listed in signoff/pending with their reasons.
+The figures below come from the whole CI run of commit a135731 (`.ci/run` on a clean clone with an empty HOME on an 8-core machine): 19.9 minutes of wall time and 128 core-minutes (user and system time). A scratch simulation of another worker shared the machine for the first ten minutes of that run. The last whole run, of 61686e0 (whose changes after a135731 are in documents, the datasheet script and the crossings' results), ran on the otherwise idle machine in 22.0 minutes and 144 core-minutes, just within the 150 core-minutes that a 2-core machine allows in CI's 120 minutes, and gave exactly the same row figures. The last whole run, of adec0bd (which adds the pulse bench's kick figures and their rows, saving two more nodes in a run it already made), took 20.0 minutes and 115 core-minutes while another worker's layout runs shared the machine, and gave the same figures for every earlier row. The kick figures in the table come from that run. The circuits are those of the earlier CI runs of 57615c5 and 648646c, and the figures of the four corners that those runs share with this one agree with them within one unit of the last digit given. They are read from the a135731 run's bench logs and build/signoff/hogpulse/spec/table.md. The whole transmitter runs the extracted netlists of the combiner, cap_bank and tunable_resistor (capacitance only, parallel fingers merged into one device by `make extracted`) and the schematics of the bias, impulse generator, on/off control and output buffer, with estimated wires between the blocks. So every transistor figure is from the schematic with an extracted combiner, bank and resistor, and the rows marked model come from the real-number model fitted to those transistors at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), ss_cold (1.08 V, -40 C, passives wcs) and fs (1.2 V, 27 C). ss_cold took the place of sf, which now runs with the crossings. Rows that are not met are listed in signoff/pending with their reasons.
 
 Every bench runs at the trims in benches/trims.csv, which `make trims` writes from the pulse bench's whole-range search (capacitor code for a centre nearest 4.1 GHz, then width for a 1.5 GHz band). Steady pulses are pulses in a running 100 Mpulse/s stream. Band edges are the worst over the codes and both polarities.
 
@@ -57,6 +57,10 @@ Every bench runs at the trims in benches/trims.csv, which `make trims` writes fr
 | First pulse after 200 ns idle, peak-to-peak, code 11 | % | +0.2 | +0.2 | -0.2 | -0.3 | +0.5 |
 | Common part under the peak below 1 GHz, worst code | dB | 47 | 47 | 47 | 44 | 48 |
 | Tank asymmetry on equal bench kicks, worst code (kick_pair bench, reported) | % | -4.9 | -4.0 | -2.2 | -7.7 | -4.0 |
+| Kick spacing at unit 3's switch gates, mean of data 1 and data 0 | ps | 116.2 | 123.6 | 115.5 | 154.4 | 119.0 |
+| Half the tank's period after the kicks | ps | 118.6 | 118.7 | 122.7 | 118.8 | 117.6 |
+| Push and pull kick widths at the switch gates | ps | 117.8, 124.8 | 143.2, 170.6 | 92.7, 93.1 | 160.7, 177.6 | 127.3, 131.1 |
+| Push against pull at the switch gates (reported) | ps | -3.6 | -8.5 | -1.7 | -5.4 | -4.2 |
 
 The low-frequency estimate (`lf_common_db`) is how far the part common to a data-1 and a data-0 pulse lies under the pulse's peak spectral density below 1 GHz. It is reported, not bound. The model's rows below judge the random-data spectrum itself.
 
