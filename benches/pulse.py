@@ -114,8 +114,10 @@ def kick_figures(t, v, gates, vdd, edges):
 
     Each kick is the span between the mid-supply crossings of its switch gate. The spacing is the mean of
     the data-1 and data-0 pulses' kick-centre distances, so push-pull skew cancels in it, and the skew is
-    half their difference (positive when push is late). The half period comes from rfout's zero crossings
-    1 to 2.5 ns after the first kick, where the tank rings on its own."""
+    half their difference (positive when push is late). The width match is the largest push-less-pull
+    difference over every pair of a push and a pull kick of the two pulses, and the margin takes the widest
+    kick. The half period comes from rfout's zero crossings 1 to 2.5 ns after the data-0 pulse's first kick,
+    where the tank rings on its own."""
     spacings, widths = [], {"push": [], "pull": []}
     for edge, sign in zip(edges, (1, -1)):
         push = crossings(t, gates["push"], vdd / 2, edge, edge + 5e-9)[:2]
@@ -125,22 +127,23 @@ def kick_figures(t, v, gates, vdd, edges):
         widths["push"].append(push[1][0] - push[0][0])
         widths["pull"].append(pull[1][0] - pull[0][0])
         spacings.append(sign * ((push[0][0] + push[1][0]) - (pull[0][0] + pull[1][0])) / 2)
-        first = min(push[0][0], pull[0][0])
+    first = min(push[0][0], pull[0][0])
     spacing = sum(spacings) / 2
     zeros = [time for time, _ in crossings(t, v, 0.0, first + 1e-9, first + 2.5e-9)]
     if len(zeros) < 4:
         raise RuntimeError("too few zero crossings at rfout to measure the tank's period")
     half = (zeros[-1] - zeros[0]) / (len(zeros) - 1)
-    push_width, pull_width = (max(widths[side]) for side in ("push", "pull"))
+    pairs = {(i, j): p - q for i, p in enumerate(widths["push"]) for j, q in enumerate(widths["pull"])}
+    widest = max(widths["push"] + widths["pull"])
     return {
         "kick_spacing_ps": spacing * 1e12,
         "half_period_ps": half * 1e12,
         "spacing_error_ps": (spacing - half) * 1e12,
         "skew_ps": (spacings[0] - spacings[1]) / 2 * 1e12,
-        "push_width_ps": push_width * 1e12,
-        "pull_width_ps": pull_width * 1e12,
-        "width_match_ps": (push_width - pull_width) * 1e12,
-        "width_margin_ps": (spacing - max(push_width, pull_width)) * 1e12,
+        "push_width_ps": max(widths["push"]) * 1e12,
+        "pull_width_ps": max(widths["pull"]) * 1e12,
+        "width_match_ps": measure.worst_signed(pairs)[1] * 1e12,
+        "width_margin_ps": (spacing - widest) * 1e12,
     }
 
 

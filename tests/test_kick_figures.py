@@ -20,12 +20,14 @@ def gate(t, start, width, active_low):
     return VDD * (1 - level) if active_low else VDD * level
 
 
-def stream(push_delay=0.0, push_width=100e-12, pull_width=100e-12, spacing=120e-12):
+def stream(push_delay=0.0, push_width=100e-12, pull_width=100e-12, spacing=120e-12, second_push=None,
+           second_pull=None):
     """Data 1 at 2 ns (pull first) and data 0 at 12 ns (push first), a tank ringing at 4.1 GHz."""
     t = np.arange(0, 20e-9, STEP)
     push = gate(t, 2e-9 + 0.5e-9 + spacing + push_delay, push_width, True) \
-        + gate(t, 12e-9 + 0.5e-9 + push_delay, push_width, True) - VDD
-    pull = gate(t, 2e-9 + 0.5e-9, pull_width, False) + gate(t, 12e-9 + 0.5e-9 + spacing, pull_width, False)
+        + gate(t, 12e-9 + 0.5e-9 + push_delay, second_push or push_width, True) - VDD
+    pull = gate(t, 2e-9 + 0.5e-9, pull_width, False) + gate(t, 12e-9 + 0.5e-9 + spacing, second_pull or pull_width,
+                                                          False)
     ring = 0.2 * np.sin(np.pi * t / HALF)
     return t, ring, {"push": push, "pull": pull}
 
@@ -53,6 +55,13 @@ def test_wide_pull_shows_in_match_and_margin():
     figures = pulse_bench.kick_figures(t, v, gates, VDD, (2e-9, 12e-9))
     assert figures["width_match_ps"] == pytest.approx(-30, abs=0.5)
     assert figures["width_margin_ps"] == pytest.approx(-10, abs=0.7)
+
+
+def test_crossed_widths_show_in_match():
+    # push wide in one pulse and pull wide in the other: the widest of each side agree, the pairs do not
+    t, v, gates = stream(push_width=110e-12, second_push=90e-12, pull_width=90e-12, second_pull=110e-12)
+    figures = pulse_bench.kick_figures(t, v, gates, VDD, (2e-9, 12e-9))
+    assert abs(figures["width_match_ps"]) == pytest.approx(20, abs=0.7)
 
 
 def test_missing_kick_fails():
