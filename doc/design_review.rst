@@ -70,7 +70,7 @@ The plan was reviewed twice before design work, by hand calculation on the speci
    * - C3
      - A half-peak polarity threshold reads the wrong lobe when the second lobe nears half the peak, so a corner or width change can flip a decoded bit.
      - serious
-     - Each slot is correlated with a data-1 minus data-0 reference pair from a separate run at the same settings, and the reference's own sign is fixed by its first half-cycle after the kick that passes 10 % of its peak. The port uses the same definition.
+     - Each slot is correlated with a data-1 minus data-0 reference pair from a separate run at the same settings, and the reference's own sign is fixed by its first half-cycle after the kick that passes 10 % of its peak. The benches run at the wide setting, where that is the port's first half-cycle; at the narrow setting at fast, cold corners the port's first half-cycle is under 10 % of the peak.
      - prbs and burst benches; pytest ``test_template_sign``, ``test_decide_bits_values`` and ``test_bits_right_*``
    * - F1
      - The kick delay depended on the pulse history. In a stream the first slots fired 43 to 58 ps early, a pulse after idle came 45 ps late against a steady one, and the benches' first-two-slot pairs showed a false lag between the polarities.

@@ -23,8 +23,8 @@ hogpulse is a BPSK impulse-radio UWB transmitter IP for the 3.1 to 5.1 GHz band 
 | Pin | Direction | Description |
 |---|---|---|
 | clk | input | Pulse clock, up to 100 MHz. The rising edge fires one pulse. High and low times at least 2 ns each. |
-| data | input | Polarity. Stable from 1 ns before to 1 ns after the rising clock edge, which captures it. Data 1 gives a pulse whose first half-cycle after the kick (the first excursion past 10 % of its peak) is positive at rfout, data 0 a negative one. |
-| iref | input | 10 uA reference current into the pin. It sets the starve delays, the charge per pulse and the buffer bias. |
+| data | input | Polarity. Stable from 1 ns before to 1 ns after the rising clock edge, which captures it. Data 1 gives a pulse whose first half-cycle after the kick is positive at rfout, and data 0 the same pulse inverted. That first half-cycle is small, and at the narrow setting at fast, cold corners it is under 10 % of the peak, so the first larger half-cycle, which is negative for data 1, should not be taken for it. |
+| iref | input | 10 uA reference current into the pin. It sets the starve delays, the charge per pulse and the buffer bias. Every figure is for exactly 10 uA into iref. The reference sets the kick timing and with it the pulse centre, and its tolerance has not been characterised; a reference 20 % low puts the lower band edge and the narrow band of ss_hot outside their limits, with no capacitor code left to recover them (scratch runs of the whole transmitter, schematic with extracted core). |
 | amp1, amp0 | input | Amplitude code. 01, 10 and 11 drive 2, 3 and 4 combiner units. Static. |
 | cap3 to cap0 | input | Tank capacitor trim, binary, cap3 is the MSB. Static. |
 | width | input | Analog, 0 V (narrowest band, longest pulse) to vdd (widest band, shortest pulse). |
@@ -81,6 +81,8 @@ The low-frequency estimate (`lf_common_db`) is how far the part common to a data
 | Combiner push against pull charge on the generator's own kicks, code 11 | within 3 % | +1.4 % tt, -35.8 % ss_hot, +19.1 % ff_cold, +6.8 % sf, -6.3 % fs (not met, pending) | combiner, generator_kicks, all five of its corners |
 | vmid's settled shift in a 100 Mpulse/s stream | within 10 mV | +2.4 mV tt, -56.7 mV ss_hot, +28.3 mV ff_cold, +10.4 mV sf, -10.9 mV fs (not met, pending) | combiner, generator_kicks, all five of its corners |
 
+The random-data PSD row's rejection is taken against the highest single bin of the estimate of one 4096-bit stream, which reads above the expected PSD, so the rejection of the expected PSD is lower than the figures in that row.
+
 Energy per pulse at tt, by block (prbs bench, each block's supply metered by the testbench):
 
 | Block | Energy (pJ) |
@@ -103,7 +105,7 @@ The drawn blocks (signoff/cap_bank.toml, signoff/tunable_resistor.toml and signo
 - Push and pull charge part over the corners, by -35.8 % at ss_hot and +19.1 % at ff_cold on the generator's own kicks, and the net charge would move vmid by up to 57 mV in a settled stream. The combiner's sources copy bias diodes of other channel lengths (doc/failure_combiner_mirror_lengths.md). A scratch copy with one length per mirror cut the spread but missed the locked 30-sample row when drawn, and is not taken. The combiner's redraw for the review's L2 (taps, dummies, equal wiring, an asserted order) is not done.
 - The sum of a steady data-1 and data-0 pulse lies 12.8 to 21.6 dB under the pulse against our own 20 dB, and misses at tt, ff_cold, ss_cold and fs. The common part lies in the first three half-cycles, whose lobes differ by up to 12 ps and 29 mV between the polarities, so the push and pull kicks still differ in shape.
 - At the crossings of the specification's ranges (doc/crossings.md, run once outside CI at commit db73d09 on the present circuit, with sf among the whole transmitter's crossings) the polarity sum misses at ff_hot (17.0 dB) and ff_cold_wcs (15.6 dB), and the combiner's locked kick-charge row misses at all four of its crossings (-75 to +23 %), because its mean parts from zero over the corners. sf meets every row. The transmitter sends all six burst bits right at every crossing. These misses stand in signoff/pending under crossings.
-- A stream settles vmid over about a microsecond, longer than any bench runs, so the steady pulses of the benches see vmid part of the way to its settled level.
+- A stream settles vmid over about a microsecond, longer than any bench runs. The steady pulses of the benches see vmid only part of the way to its settled level, so the asymmetry across corners is that of a stream whose vmid has not yet settled, and at ss_hot it grows once vmid has.
 - The stretch row on spectral lines is missed at every corner. At four corners the worst line lies at 8.4 to 10.1 GHz, around the pulse's second harmonic, which the output buffer makes alike for both polarities, so it adds to the common part, and in band the lines stand 3.6 to 4.3 dB over the continuum. At ss_cold, whose polarity sum is only 12.8 dB, the worst line is at 6.5 to 6.9 GHz and the in-band lines stand 14.1 to 14.9 dB over the continuum (CI run of a135731). The model fits the part common to both polarities only within 20 to 30 % rms, so its in-band lines are good to a few dB (doc/model.md).
 
 ## Set-up and use
