@@ -105,7 +105,8 @@ The drawn blocks (signoff/cap_bank.toml, signoff/tunable_resistor.toml and signo
 - Push and pull charge part over the corners, by -35.8 % at ss_hot and +19.1 % at ff_cold on the generator's own kicks, and the net charge would move vmid by up to 57 mV in a settled stream. The combiner's sources copy bias diodes of other channel lengths (doc/failure_combiner_mirror_lengths.md). A scratch copy with one length per mirror cut the spread but missed the locked 30-sample row when drawn, and is not taken. The combiner's redraw for the review's L2 (taps, dummies, equal wiring, an asserted order) is not done.
 - The sum of a steady data-1 and data-0 pulse lies 12.8 to 21.6 dB under the pulse against our own 20 dB, and misses at tt, ff_cold, ss_cold and fs. The common part lies in the first three half-cycles, whose lobes differ by up to 12 ps and 29 mV between the polarities, so the push and pull kicks still differ in shape.
 - At the crossings of the specification's ranges (doc/crossings.md, run once outside CI at commit db73d09 on the present circuit, with sf among the whole transmitter's crossings) the polarity sum misses at ff_hot (17.0 dB) and ff_cold_wcs (15.6 dB), and the combiner's locked kick-charge row misses at all four of its crossings (-75 to +23 %), because its mean parts from zero over the corners. sf meets every row. The transmitter sends all six burst bits right at every crossing. These misses stand in signoff/pending under crossings.
-- A stream settles vmid over about a microsecond, longer than any bench runs. The steady pulses of the benches see vmid only part of the way to its settled level, so the asymmetry across corners is that of a stream whose vmid has not yet settled, and at ss_hot it grows once vmid has.
+- No bench has a package in its fixture, so every figure is for an ideal supply and ground. Bond wires in vdd and vss break the spectrum below 1 GHz (datasheet, Operating conditions). This stands in signoff/pending under package.
+- A stream settles vmid over about a microsecond, longer than any bench runs. The steady pulses of the benches see vmid only part of the way to its settled level, so the asymmetry across corners is that of a stream whose vmid has not yet settled, and at ss_hot it grows once vmid has (scratch run with vmid started at its settled level, schematic with extracted core).
 - The stretch row on spectral lines is missed at every corner. At four corners the worst line lies at 8.4 to 10.1 GHz, around the pulse's second harmonic, which the output buffer makes alike for both polarities, so it adds to the common part, and in band the lines stand 3.6 to 4.3 dB over the continuum. At ss_cold, whose polarity sum is only 12.8 dB, the worst line is at 6.5 to 6.9 GHz and the in-band lines stand 14.1 to 14.9 dB over the continuum (CI run of a135731). The model fits the part common to both polarities only within 20 to 30 % rms, so its in-band lines are good to a few dB (doc/model.md).
 
 ## Set-up and use

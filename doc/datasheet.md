@@ -52,7 +52,7 @@ Every figure is for exactly 10 uA into iref. The reference sets the kick timing 
 
 The figures are for an ideal supply and ground, with the 50 ohm load returning to the IP's vss. The shunt coil ties rfout to vss, so the buffer's switched current, flowing through any inductance between vss and the load's ground, appears at rfout: with bond wires of about 1 nH in vdd and vss the random-data spectrum below 1 GHz fails its 20 dB limit even with on-chip decoupling, and with no decoupling the band itself fails (scratch runs of the whole transmitter, schematic with extracted core, at tt).
 
-After a fast power-up the bias takes microseconds to settle, because the 10 uA reference alone charges the mirror gates on vsn, and pulses sent before then are small, late or of the wrong polarity. The settling time has not been characterised.
+After a fast power-up the bias takes microseconds to settle, because the 10 uA reference alone charges the mirror gates on vsn, and pulses sent before then are small, late or of the wrong polarity (scratch runs of the whole transmitter, schematic with extracted core, at tt and ss_cold). The settling time has not been characterised.
 
 The whole transmitter's benches run at the five corners below, each with its own trims from benches/trims.csv. `make trims` chooses them with the pulse bench's whole-range search: first the capacitor code whose single pulse is centred nearest 4.1 GHz with width at vdd, then the width that gives a 1.5 GHz band. That width is the wide setting, and 0 V is the narrow setting.
 
@@ -230,7 +230,7 @@ The following rows are not met, and each stands in signoff/pending with its reas
 - Combiner push against pull on the generator's own kicks, and vmid's settled shift. They part by -35.8 % and -56.7 mV at ss_hot and +19.1 % and +28.3 mV at ff_cold, against 3 % and 10 mV (combiner configuration). The sources copy bias diodes of other lengths (doc/failure_combiner_mirror_lengths.md).
 - Spectral lines (stretch row, gates nothing). The worst line stands 30.7 to 50.8 dB over the continuum (model). At four corners it lies at 8.4 to 10.1 GHz, around the second harmonic, with the in-band lines 3.6 to 4.3 dB over the continuum. At ss_cold it lies at 6.5 to 6.9 GHz, and the in-band lines stand 14.1 to 14.9 dB over it.
 
-Outside CI, the crossings of the supply, temperature and passive ranges (doc/crossings.md) miss further rows. A stream also settles vmid over about a microsecond, longer than any bench runs. The steady pulses of the benches see vmid only part of the way to its settled level, so the asymmetry across corners is that of a stream whose vmid has not yet settled, and at ss_hot it grows once vmid has.
+Outside CI, the crossings of the supply, temperature and passive ranges (doc/crossings.md) miss further rows. A stream also settles vmid over about a microsecond, longer than any bench runs. The steady pulses of the benches see vmid only part of the way to its settled level, so the asymmetry across corners is that of a stream whose vmid has not yet settled, and at ss_hot it grows once vmid has (scratch run with vmid started at its settled level, schematic with extracted core).
 
 ## How the figures were made
 
