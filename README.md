@@ -35,7 +35,7 @@ The tank coil (2.0 nH), the choke (3.4 nH) and the shunt coil at rfout (2.6 nH),
 
 ## Results
 
-The figures below come from the whole CI run of commit a135731 (`.ci/run` on a clean clone with an empty HOME on an 8-core machine): 19.9 minutes of wall time and 128 core-minutes (user and system time). A scratch simulation of another worker shared the machine for the first ten minutes of that run. The run of 61686e0 (whose changes after a135731 are in documents, the datasheet script and the crossings' results) ran on the otherwise idle machine in 22.0 minutes and 144 core-minutes, just within the 150 core-minutes that a 2-core machine allows in CI's 120 minutes, and gave exactly the same row figures. The run of adec0bd added the pulse bench's kick figures and their rows, saving two more nodes in a run it already made. The run of 1248697 (whose kick width match compares every push kick with every pull kick) took 20.3 minutes and 133 core-minutes on the otherwise idle machine and gave the same figures for every earlier row. The kick figures in the table come from that run. The last whole run, of 53a5828 (whose changes after 1248697 are in documents only), took 18.6 minutes and 121 core-minutes on the otherwise idle machine and gave the same figures for every row. The circuits are those of the earlier CI runs of 57615c5 and 648646c, and the figures of the four corners that those runs share with this one agree with them within one unit of the last digit given. They are read from the a135731 run's bench logs and build/signoff/hogpulse/spec/table.md. The whole transmitter runs the extracted netlists of the combiner, cap_bank and tunable_resistor (capacitance only, parallel fingers merged into one device by `make extracted`) and the schematics of the bias, impulse generator, on/off control and output buffer, with estimated wires between the blocks. So every transistor figure is from the schematic with an extracted combiner, bank and resistor, and the rows marked model come from the real-number model fitted to those transistors at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), ss_cold (1.08 V, -40 C, passives wcs) and fs (1.2 V, 27 C). ss_cold took the place of sf, which now runs with the crossings. Rows that are not met are listed in signoff/pending with their reasons.
+The figures below come from the whole CI run of commit a135731 (`.ci/run` on a clean clone with an empty HOME on an 8-core machine): 19.9 minutes of wall time and 128 core-minutes (user and system time). A scratch simulation of another worker shared the machine for the first ten minutes of that run. The run of 61686e0 (whose changes after a135731 are in documents, the datasheet script and the crossings' results) ran on the otherwise idle machine in 22.0 minutes and 144 core-minutes, just within the 150 core-minutes that a 2-core machine allows in CI's 120 minutes, and gave exactly the same row figures. The run of adec0bd added the pulse bench's kick figures and their rows, saving two more nodes in a run it already made. The run of 1248697 (whose kick width match compares every push kick with every pull kick) took 20.3 minutes and 133 core-minutes on the otherwise idle machine and gave the same figures for every earlier row. The kick figures in the table come from that run. The last whole run, of 5b00f9e (whose changes after 1248697 are in documents and the pending list only), took 20.7 minutes and 133 core-minutes on the otherwise idle machine and gave the same figures for every row. The circuits are those of the earlier CI runs of 57615c5 and 648646c, and the figures of the four corners that those runs share with this one agree with them within one unit of the last digit given. They are read from the a135731 run's bench logs and build/signoff/hogpulse/spec/table.md. The whole transmitter runs the extracted netlists of the combiner, cap_bank and tunable_resistor (capacitance only, parallel fingers merged into one device by `make extracted`) and the schematics of the bias, impulse generator, on/off control and output buffer, with estimated wires between the blocks. So every transistor figure is from the schematic with an extracted combiner, bank and resistor, and the rows marked model come from the real-number model fitted to those transistors at the same corner. The corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C, passives wcs), ff_cold (1.32 V, -40 C, passives bcs), ss_cold (1.08 V, -40 C, passives wcs) and fs (1.2 V, 27 C). ss_cold took the place of sf, which now runs with the crossings. Rows that are not met are listed in signoff/pending with their reasons.
 
 Every bench runs at the trims in benches/trims.csv, which `make trims` writes from the pulse bench's whole-range search (capacitor code for a centre nearest 4.1 GHz, then width for a 1.5 GHz band). Steady pulses are pulses in a running 100 Mpulse/s stream. Band edges are the worst over the codes and both polarities.
 
